@@ -1,0 +1,48 @@
+brownout bench: a loaded code survives VDD dips with VDDL up
+.include circuits/vref_top.sp
+.include benches/lib/parts.sp
+.include benches/lib/target.sp
+.include benches/lib/dut.sp
+.include benches/lib/logic.sp
+
+* SUPPLIES AND TESTER
+* VDD dips to 2.0 V for 20 us while VDDL stays up, then drops to 0.3 V
+* for 20 us, which restarts the core and presets code 16 again.
+Vdd vdd 0 PWL(0 0 10u {vdd} 50u {vdd} 51u 2.0 71u 2.0 72u {vdd}
++ 180u {vdd} 181u 0.3 201u 0.3 202u {vdd})
+Vddl vddl 0 PWL(0 0 12u 0 14u {vdd_logic})
+Vtest vtest_source 0 {vref_target}
+
+* FIELD LOAD OF CODE 5
+Vclk clk_in 0 PULSE(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
+Vrst rst_in 0 PWL(0 0 20.2u 0 20.21u {vdd_logic})
+Vtrim trim_in 0 0
+Vload load_in 0 PWL(0 0 30.2u 0 30.21u {vdd_logic} 32.2u {vdd_logic} 32.21u 0)
+Vcode4 code_in4 0 0
+Vcode3 code_in3 0 0
+Vcode2 code_in2 0 {vdd_logic}
+Vcode1 code_in1 0 0
+Vcode0 code_in0 0 {vdd_logic}
+
+.options method=gear reltol=1e-4 chgtol=1e-16
+.control
+set num_threads=1
+save v(vref) v(xdut.por)
+tran 20n 330u 0 50n
+
+meas tran vref_loaded find v(vref) at=45u
+meas tran vref_after find v(vref) at=178u
+meas tran vref_deep find v(vref) at=330u
+meas tran por_dip max v(xdut.por) from=50u to=100u
+meas tran por_deep max v(xdut.por) from=180u to=230u
+let error = abs(vref_after - vref_loaded) / vref_loaded * 100
+let error_deep = abs(vref_deep - vref_loaded) / vref_loaded * 100
+let restarted = por_dip gt 1.0
+let restarted_deep = por_deep gt 1.0
+echo "vref_loaded_v = $&vref_loaded"
+echo "core_restarted = $&restarted"
+echo "error_pct = $&error"
+echo "deep_restarted = $&restarted_deep"
+echo "deep_error_pct = $&error_deep"
+.endc
+.end

@@ -1,0 +1,46 @@
+search_range bench: a tester voltage below code 0, then one above code 31
+.include circuits/vref_top.sp
+.include benches/lib/parts.sp
+.include benches/lib/target.sp
+.include benches/lib/dut.sp
+.include benches/lib/logic.sp
+
+* SUPPLIES AND TESTER
+* 20% either side of the target lies outside the span of the codes at every
+* corner (code 0 and code 31 sit near -7.5% and +7.5% of code 16).
+Vdd vdd 0 PWL(0 0 10u {vdd})
+Vddl vddl 0 PWL(0 0 12u 0 14u {vdd_logic})
+Vtest vtest_source 0 PWL(0 {0.8*vref_target} 60u {0.8*vref_target} 61u {1.2*vref_target})
+
+* TESTER LOGIC INPUTS
+Vclk clk_in 0 PULSE(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
+Vrst rst_in 0 PWL(0 0 20.2u 0 20.21u {vdd_logic})
+Vtrim trim_in 0 PWL(0 0 30.2u 0 30.21u {vdd_logic} 32.2u {vdd_logic} 32.21u 0
++ 64.2u 0 64.21u {vdd_logic} 66.2u {vdd_logic} 66.21u 0)
+Vload load_in 0 0
+Vcode4 code_in4 0 0
+Vcode3 code_in3 0 0
+Vcode2 code_in2 0 0
+Vcode1 code_in1 0 0
+Vcode0 code_in0 0 0
+
+.options method=gear reltol=1e-4 chgtol=1e-16
+.control
+set num_threads=1
+let vl = vdd_logic / 2
+let vmid = vdd / 2
+save v(done) v(range) v(code4) v(code0)
+tran 20n 100u 0 20n
+
+meas tran t_low when v(done)=$&vl rise=1
+meas tran t_high when v(done)=$&vl rise=2
+let t_low_read = t_low + 1u
+let t_high_read = t_high + 1u
+meas tran rl find v(range) at=$&t_low_read
+meas tran rh find v(range) at=$&t_high_read
+let range_low = rl gt vl
+let range_high = rh gt vl
+echo "range_low = $&range_low"
+echo "range_high = $&range_high"
+.endc
+.end

@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Trim bench: nearest code at 27 C and 3.3 V, then VREF over temperature and supply."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from trim_measure import (cover_margin_pct, deviation_pct, nearest_code,  # noqa: E402
+                          read_figures, series)
+
+ROOT = Path.cwd()
+SUPPLIES = (2.97, 3.3, 3.63)
+TEMPERATURES = range(-40, 126, 5)
+
+DECK = """trim bench: {title}
+.include {header}
+.include {netlist}
+.include {root}/circuits/vref_top.sp
+.include {root}/benches/lib/parts.sp
+.include {root}/benches/lib/target.sp
+.include {root}/benches/lib/dut.sp
+
+Vdd vdd 0 3.3
+Vtap tap 0 32
+Vddl vddl 0 {{vdd_logic}}
+Vtest vtest_source 0 {{vref_target}}
+Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
++ ckset ckclr enset enclr tap bench_static_tap
+
+.control
+set num_threads=1
+{body}
+.endc
+.end
+"""
+
+CODES = """option temp=27
+dc Vtap 0 62 2
+let k = 0
+while k < 32
+  let v = v(vref)[k]
+  echo "vcode$&k = $&v"
+  let k = k + 1
+end
+"""
+
+SWEEP = """alter Vtap = {tap}
+alter Vdd = {supply}
+dc temp -40 125 5
+let i = 0
+while i < length(v(vref))
+  let v = v(vref)[i]
+  echo "{name}$&i = $&v"
+  let i = i + 1
+end
+"""
+
+
+def target_voltage():
+    text = (ROOT / "benches/lib/target.sp").read_text()
+    match = re.search(r"^\.param\s+vref_target\s*=\s*([0-9.eE+-]+)", text, re.M)
+    if not match:
+        raise SystemExit("trim: no vref_target in benches/lib/target.sp")
+    return float(match.group(1))
+
+
+def simulate(name, title, body):
+    work = Path(os.environ["SIGNOFF_DIR"])
+    deck = work / f"{name}.sp"
+    deck.write_text(DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"],
+                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, body=body))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True,
+                         text=True, timeout=1200)
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
+        raise SystemExit(f"trim: simulation {name} failed, see {name}.log")
+    return read_figures(run.stdout)
+
+
+def sweep_body(code, prefix):
+    return "".join(SWEEP.format(tap=2 * code, supply=supply, name=f"{prefix}{index}_")
+                   for index, supply in enumerate(SUPPLIES))
+
+
+def sweep_values(figures, prefix):
+    values = []
+    for index in range(len(SUPPLIES)):
+        values += series(figures, f"{prefix}{index}_", len(TEMPERATURES))
+    return values
+
+
+def main():
+    target = target_voltage()
+
+    # CODES AT 27 C AND 3.3 V
+    vcodes = series(simulate("codes", "codes at 27 C and 3.3 V", CODES), "vcode", 32)
+    code = nearest_code(vcodes, target)
+
+    # TEMPERATURE AND SUPPLY
+    figures = simulate("sweep", "trimmed and untrimmed codes over temperature and supply",
+                       sweep_body(code, "trimmed") + sweep_body(16, "untrimmed"))
+    trimmed = sweep_values(figures, "trimmed")
+    untrimmed = sweep_values(figures, "untrimmed")
+
+    print(f"code = {code}")
+    print(f"vref_trimmed_v = {vcodes[code]:.6f}")
+    print(f"deviation_pct = {deviation_pct(trimmed, vcodes[code]):.4f}")
+    print(f"cover_margin_pct = {cover_margin_pct(vcodes, target):.4f}")
+    print(f"untrimmed_error_pct = {(vcodes[16] - target) / target * 100:.4f}")
+    print(f"untrimmed_deviation_pct = {deviation_pct(untrimmed, vcodes[16]):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,177 @@
+// Trim search and code hold for the shared-rail reference.
+
+module vref_trim (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       trim,       // rising edge requests a search
+  input  logic       load,       // field mode: take code_in while high
+  input  logic [4:0] code_in,
+  input  logic       ready,      // core running, asynchronous
+  input  logic       cmp,        // 1 when VTEST > selected tap
+  output logic [5:0] set,        // tap index {code, half} into level shifters 1 to 6
+  output logic [5:0] clr,
+  output logic       clk_set,    // comparator clock, level shifter 7
+  output logic       clk_clr,
+  output logic       en_set,     // comparator enable, level shifter 8
+  output logic       en_clr,
+  output logic [4:0] code,
+  output logic       done,
+  output logic       range,
+  output logic       valid
+);
+
+  // STATES
+  typedef enum logic [1:0] {
+    IDLE,
+    BITS,       // one trial per bit, MSB first
+    EDGE        // one more compare at code 0 or code 31
+  } state_t;
+
+  state_t     state;
+  logic [1:0] phase;       // 0 drive trial, 1 and 2 settle, 3 clock high
+  logic [2:0] bit_index;
+  logic [4:0] result;
+  logic [5:0] tap;         // index driven into the ladder tree
+  logic       have_code;
+  logic       pending;
+  logic       trim_q;
+  logic       ready_meta, ready_sync;
+  logic       searching;
+  logic [4:0] last;
+
+  assign searching = (state != IDLE);
+
+  // READY SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ready_meta <= 1'b0;
+      ready_sync <= 1'b0;
+    end else begin
+      ready_meta <= ready;
+      ready_sync <= ready_meta;
+    end
+  end
+
+  // TRIAL TAP
+  // Trial code c is judged at the half tap c - 1/2 (index 2c - 1), so the
+  // search returns the nearest code. The range compares use the code taps
+  // 0 and 31 themselves, the ends of the span the codes cover.
+  function automatic logic [5:0] trial_tap(input logic [4:0] trial);
+    return {trial, 1'b0} - 6'd1;
+  endfunction
+
+  // SEARCH
+  // CMP is held by the comparator's SR latch from a few tens of ns after the
+  // clock edge until the next edge, so it is sampled directly at the end of
+  // phase 3, a full cycle after the decision.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= IDLE;
+      phase     <= 2'd0;
+      bit_index <= 3'd4;
+      result    <= 5'd0;
+      code      <= 5'd16;
+      have_code <= 1'b0;
+      pending   <= 1'b0;
+      trim_q    <= 1'b0;
+      done      <= 1'b0;
+      range     <= 1'b0;
+    end else begin
+      trim_q <= trim;
+      if (trim && !trim_q) begin
+        pending <= 1'b1;
+        done    <= 1'b0;
+        range   <= 1'b0;
+      end
+
+      case (state)
+        IDLE: begin
+          if (load) begin
+            code      <= code_in;
+            have_code <= 1'b1;
+          end else if ((pending || (trim && !trim_q)) && ready_sync) begin
+            state     <= BITS;
+            phase     <= 2'd0;
+            bit_index <= 3'd4;
+            result    <= 5'd0;
+            done      <= 1'b0;
+            range     <= 1'b0;
+          end
+        end
+
+        BITS, EDGE: begin
+          if (!ready_sync) begin
+            // core restarted: the trial never reached the ladder, start again
+            state <= IDLE;
+          end else begin
+            phase <= phase + 2'd1;
+            if (phase == 2'd3) begin
+              if (state == BITS) begin
+                if (cmp) result[bit_index] <= 1'b1;
+                if (bit_index != 3'd0) begin
+                  bit_index <= bit_index - 3'd1;
+                end else if (last == 5'd0 || last == 5'd31) begin
+                  state <= EDGE;
+                end else begin
+                  state     <= IDLE;
+                  pending   <= 1'b0;
+                  code      <= last;
+                  have_code <= 1'b1;
+                  done      <= 1'b1;
+                end
+              end else begin
+                state     <= IDLE;
+                pending   <= 1'b0;
+                code      <= result;
+                have_code <= 1'b1;
+                done      <= 1'b1;
+                range     <= (result == 5'd0) ? !cmp : (result == 5'd31) ? cmp : 1'b0;
+              end
+            end
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // result with the bit under trial decided by the present CMP
+  assign last = result | ({4'd0, cmp} << bit_index);
+
+  always_comb begin
+    case (state)
+      BITS:    tap = trial_tap(result | (5'd1 << bit_index));
+      EDGE:    tap = {result, 1'b0};
+      default: tap = {code, 1'b0};
+    endcase
+  end
+
+  // LEVEL SHIFTER DRIVES
+  // Registered, so SET and CLR of one shifter are never high together.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      set     <= 6'd0;
+      clr     <= 6'd0;
+      clk_set <= 1'b0;
+      clk_clr <= 1'b0;
+      en_set  <= 1'b0;
+      en_clr  <= 1'b0;
+      valid   <= 1'b0;
+    end else begin
+      if (ready_sync && (have_code || searching)) begin
+        set <= tap;
+        clr <= ~tap;
+      end else begin
+        set <= 6'd0;
+        clr <= 6'd0;
+      end
+      en_set  <= ready_sync && searching;
+      en_clr  <= ready_sync && !searching && have_code;
+      clk_set <= ready_sync && searching && (phase == 2'd2);
+      clk_clr <= ready_sync && searching && (phase != 2'd2) || (ready_sync && !searching && have_code);
+      valid   <= ready_sync && have_code && !searching && (set == {code, 1'b0});
+    end
+  end
+
+endmodule
