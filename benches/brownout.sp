@@ -11,7 +11,8 @@ brownout bench: a loaded code survives VDD dips with VDDL up
 Vdd vdd 0 PWL(0 0 10u {vdd} 50u {vdd} 51u 2.0 71u 2.0 72u {vdd}
 + 180u {vdd} 181u 0.3 201u 0.3 202u {vdd})
 Vddl vddl 0 PWL(0 0 12u 0 14u {vdd_logic})
-Vtest vtest_source 0 {vref_target}
+* tester probe not driving
+Vtest vtest_source 0 0
 
 * FIELD LOAD OF CODE 5
 Vclk clk_in 0 PULSE(0 {vdd_logic} 0.5u 5n 5n 495n 1u)

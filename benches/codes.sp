@@ -3,6 +3,7 @@ codes bench: VREF at each of the 32 codes
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
 .include benches/lib/dut.sp
+.include benches/lib/nodeset.sp
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd_logic}

@@ -9,7 +9,8 @@ iq bench: supply current after start-up with the comparator clock stopped
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vddl vddl 0 PWL(0 0 12u 0 14u {vdd_logic})
 Vdrivers vddl_drivers 0 PWL(0 0 12u 0 14u {vdd_logic})
-Vtest vtest_source 0 {vref_target}
+* tester probe not driving
+Vtest vtest_source 0 0
 Vtap tap 0 32
 Xcode vddl_drivers 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 + ckset ckclr enset enclr tap bench_static_tap

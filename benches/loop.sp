@@ -3,6 +3,7 @@ loop bench: loop gain of the self-biased core at the M4 gate
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
 .include benches/lib/dut.sp
+.include benches/lib/nodeset.sp
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd_logic}

@@ -3,6 +3,7 @@ noise bench: VREF noise from 10 Hz to 100 kHz at code 16
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
 .include benches/lib/dut.sp
+.include benches/lib/nodeset.sp
 
 Vdd vdd 0 DC {vdd} AC 1
 Vddl vddl 0 {vdd_logic}

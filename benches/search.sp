@@ -8,12 +8,13 @@ search bench: whole circuit trims VREF to the tester voltage
 * SUPPLIES AND TESTER
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vddl vddl 0 PWL(0 0 12u 0 14u {vdd_logic})
-Vtest vtest_source 0 {vref_target}
+* tester voltage applied once VDD is up
+Vtest vtest_source 0 PWL(0 0 11u 0 12u {vref_target})
 
 * TESTER LOGIC INPUTS
 Vclk clk_in 0 PULSE(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
-Vrst rst_in 0 PWL(0 0 20.2u 0 20.21u {vdd_logic})
-Vtrim trim_in 0 PWL(0 0 30.2u 0 30.21u {vdd_logic} 32.2u {vdd_logic} 32.21u 0)
+Vrst rst_in 0 PWL(0 0 15.2u 0 15.21u {vdd_logic})
+Vtrim trim_in 0 PWL(0 0 16.2u 0 16.21u {vdd_logic} 18.2u {vdd_logic} 18.21u 0)
 Vload load_in 0 0
 Vcode4 code_in4 0 0
 Vcode3 code_in3 0 0
@@ -27,7 +28,7 @@ set num_threads=1
 let vl = vdd_logic / 2
 let vmid = vdd / 2
 save v(vref) v(vtest_source) v(xdut.clk) v(done) v(range) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20n 75u 0 20n
+tran 20n 52u 0 20n
 
 * RESULT, 4 us after DONE
 meas tran t_done when v(done)=$&vl rise=1

@@ -10,13 +10,13 @@ search_range bench: a tester voltage below code 0, then one above code 31
 * corner (code 0 and code 31 sit near -7.5% and +7.5% of code 16).
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vddl vddl 0 PWL(0 0 12u 0 14u {vdd_logic})
-Vtest vtest_source 0 PWL(0 {0.8*vref_target} 60u {0.8*vref_target} 61u {1.2*vref_target})
+Vtest vtest_source 0 PWL(0 0 11u 0 12u {0.8*vref_target} 46u {0.8*vref_target} 47u {1.2*vref_target})
 
 * TESTER LOGIC INPUTS
 Vclk clk_in 0 PULSE(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
-Vrst rst_in 0 PWL(0 0 20.2u 0 20.21u {vdd_logic})
-Vtrim trim_in 0 PWL(0 0 30.2u 0 30.21u {vdd_logic} 32.2u {vdd_logic} 32.21u 0
-+ 64.2u 0 64.21u {vdd_logic} 66.2u {vdd_logic} 66.21u 0)
+Vrst rst_in 0 PWL(0 0 15.2u 0 15.21u {vdd_logic})
+Vtrim trim_in 0 PWL(0 0 16.2u 0 16.21u {vdd_logic} 18.2u {vdd_logic} 18.21u 0
++ 48.2u 0 48.21u {vdd_logic} 50.2u {vdd_logic} 50.21u 0)
 Vload load_in 0 0
 Vcode4 code_in4 0 0
 Vcode3 code_in3 0 0
@@ -30,7 +30,7 @@ set num_threads=1
 let vl = vdd_logic / 2
 let vmid = vdd / 2
 save v(done) v(range) v(code4) v(code0)
-tran 20n 100u 0 20n
+tran 20n 80u 0 20n
 
 meas tran t_low when v(done)=$&vl rise=1
 meas tran t_high when v(done)=$&vl rise=2

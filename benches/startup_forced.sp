@@ -3,6 +3,7 @@ startup_forced bench: core held at zero current at steady VDD, then released
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
 .include benches/lib/dut.sp
+.include benches/lib/nodeset.sp
 
 Vdd vdd 0 {vdd}
 
@@ -14,8 +15,11 @@ Vhold hold 0 DC 0 PWL(0 {vdd} 5u {vdd} 5.1u 0)
 Vholdb holdb 0 DC {vdd} PWL(0 0 5u 0 5.1u {vdd})
 Xclampng xdut.ng hold 0 0 sg13_hv_nmos w=10u l=0.45u
 Xclamppg xdut.pg holdb vdd vdd sg13_hv_pmos w=10u l=0.45u
-Vddl vddl 0 0
-Vtest vtest_source 0 {vref_target}
+* VDDL is off in the transient; the operating point for the reference sees
+* it up, so the logic levels hold tap 32 in every level shifter.
+Vddl vddl 0 DC {vdd_logic} PWL(0 0 1 0)
+* tester probe not driving
+Vtest vtest_source 0 0
 Vtap tap 0 32
 Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 + ckset ckclr enset enclr tap bench_static_tap
@@ -26,22 +30,20 @@ set num_threads=1
 save v(vref)
 
 * CONDUCTING REFERENCE
-* A DC sweep of VDD up from 0 V ends at the conducting code-16 value; a
-* plain operating point can hang in gmin stepping at slow_cold. A run that
-* ends elsewhere has stayed in the zero-current state.
-let vdd_step = vdd / 66
-dc Vdd 0 $&vdd $&vdd_step
-let vref_conducting = v(vref)[length(v(vref)) - 1]
+* The operating point, started from the conducting state, is the code-16
+* value. A run that ends elsewhere has stayed in the zero-current state.
+op
+let vref_conducting = v(vref)
 
 tran 50n 300u 0 200n
 
 * FINAL VALUE
 let vref_final = v(vref)[length(v(vref)) - 1]
-let final_error = abs(vref_final - dc1.vref_conducting) / dc1.vref_conducting * 100
-if dc1.vref_conducting lt (0.8 * vref_target)
+let final_error = abs(vref_final - op1.vref_conducting) / op1.vref_conducting * 100
+if op1.vref_conducting lt (0.8 * vref_target)
   let final_error = 100
 end
-echo "vref_conducting_v = $&dc1.vref_conducting"
+echo "vref_conducting_v = $&op1.vref_conducting"
 echo "vref_final_v = $&vref_final"
 echo "error_pct = $&final_error"
 .endc

@@ -3,10 +3,14 @@ startup_slow bench: 10 ms supply ramp with the 1.2 V rail off
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
 .include benches/lib/dut.sp
+.include benches/lib/nodeset.sp
 
 Vdd vdd 0 DC {vdd} PWL(0 0 10m {vdd})
-Vddl vddl 0 0
-Vtest vtest_source 0 {vref_target}
+* VDDL is off in the transient; the operating point for the reference sees
+* it up, so the logic levels hold tap 32 in every level shifter.
+Vddl vddl 0 DC {vdd_logic} PWL(0 0 1 0)
+* tester probe not driving
+Vtest vtest_source 0 0
 Vtap tap 0 32
 Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 + ckset ckclr enset enclr tap bench_static_tap
@@ -17,22 +21,20 @@ set num_threads=1
 save v(vref)
 
 * CONDUCTING REFERENCE
-* A DC sweep of VDD up from 0 V ends at the conducting code-16 value; a
-* plain operating point can hang in gmin stepping at slow_cold. A run that
-* ends elsewhere has stayed in the zero-current state.
-let vdd_step = vdd / 66
-dc Vdd 0 $&vdd $&vdd_step
-let vref_conducting = v(vref)[length(v(vref)) - 1]
+* The operating point, started from the conducting state, is the code-16
+* value. A run that ends elsewhere has stayed in the zero-current state.
+op
+let vref_conducting = v(vref)
 
-tran 1u 11m 0 5u
+tran 1u 11m 0 1u
 
 * FINAL VALUE
 let vref_final = v(vref)[length(v(vref)) - 1]
-let final_error = abs(vref_final - dc1.vref_conducting) / dc1.vref_conducting * 100
-if dc1.vref_conducting lt (0.8 * vref_target)
+let final_error = abs(vref_final - op1.vref_conducting) / op1.vref_conducting * 100
+if op1.vref_conducting lt (0.8 * vref_target)
   let final_error = 100
 end
-echo "vref_conducting_v = $&dc1.vref_conducting"
+echo "vref_conducting_v = $&op1.vref_conducting"
 echo "vref_final_v = $&vref_final"
 echo "error_pct = $&final_error"
 .endc

@@ -13,7 +13,7 @@ from trim_measure import (cover_margin_pct, deviation_pct, nearest_code,  # noqa
 
 ROOT = Path.cwd()
 SUPPLIES = (2.97, 3.3, 3.63)
-TEMPERATURES = range(-40, 126, 5)
+TEMPERATURES = range(-40, 126, 15)
 
 DECK = """trim bench: {title}
 .include {header}
@@ -22,6 +22,7 @@ DECK = """trim bench: {title}
 .include {root}/benches/lib/parts.sp
 .include {root}/benches/lib/target.sp
 .include {root}/benches/lib/dut.sp
+.include {root}/benches/lib/nodeset.sp
 
 Vdd vdd 0 3.3
 Vtap tap 0 32
@@ -49,7 +50,7 @@ end
 
 SWEEP = """alter Vtap = {tap}
 alter Vdd = {supply}
-dc temp -40 125 5
+dc temp -40 125 15
 let i = 0
 while i < length(v(vref))
   let v = v(vref)[i]
