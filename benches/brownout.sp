@@ -7,7 +7,8 @@ brownout bench: a loaded code survives VDD dips with VDDL up
 
 * SUPPLIES AND TESTER
 * VDD dips to 2.0 V for 20 us while VDDL stays up, then drops to 0.3 V
-* for 20 us, which restarts the core and presets code 16 again.
+* for 20 us, which collapses the core and the latches: READY must fall so
+* that the logic drives its code again once the core is back.
 Vdd vdd 0 PWL(0 0 10u {vdd} 50u {vdd} 51u 2.0 71u 2.0 72u {vdd}
 + 180u {vdd} 181u 0.3 201u 0.3 202u {vdd})
 Vddl vddl 0 PWL(0 0 12u 0 14u {vdd_logic})
@@ -28,7 +29,7 @@ Vcode0 code_in0 0 {vdd_logic}
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-save v(vref) v(xdut.por)
+save v(vref) v(xdut.por) v(ready)
 tran 20n 330u 0 50n
 
 meas tran vref_loaded find v(vref) at=45u
@@ -36,14 +37,20 @@ meas tran vref_after find v(vref) at=178u
 meas tran vref_deep find v(vref) at=330u
 meas tran por_dip max v(xdut.por) from=50u to=100u
 meas tran por_deep max v(xdut.por) from=180u to=230u
+meas tran ready_dip min v(ready) from=50u to=100u
+meas tran ready_deep min v(ready) from=180u to=230u
 let error = abs(vref_after - vref_loaded) / vref_loaded * 100
 let error_deep = abs(vref_deep - vref_loaded) / vref_loaded * 100
 let restarted = por_dip gt 1.0
 let restarted_deep = por_deep gt 1.0
+let ready_fell = ready_dip lt 0.6
+let ready_fell_deep = ready_deep lt 0.6
 echo "vref_loaded_v = $&vref_loaded"
 echo "core_restarted = $&restarted"
 echo "error_pct = $&error"
 echo "deep_restarted = $&restarted_deep"
 echo "deep_error_pct = $&error_deep"
+echo "ready_fell = $&ready_fell"
+echo "deep_ready_fell = $&ready_fell_deep"
 .endc
 .end

@@ -19,7 +19,7 @@ Xcode vddl_drivers 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 .control
 set num_threads=1
 save i(Vdd) i(Vddl)
-tran 50n 100u 0 200n
+tran 20n 100u 0 50n
 meas tran i_vdd avg i(Vdd) from=80u to=100u
 meas tran i_vddl avg i(Vddl) from=80u to=100u
 let supply_ua = -(i_vdd + i_vddl) * 1e6

@@ -1,0 +1,19 @@
+# The trim step grows past 0.6% when rsil and rhigh move apart
+
+The kit's resistor corners move every resistor together (res_bcs and res_wcs set rhigh to 1020 or 1700 Ohm a square and rsil to 6.02 or 7.98), but the two materials come from different process steps. The codes bench prints the sheet values it ran with, and the rows trim_step_split, trim_monotonic_split and trim_coverage_split run it with the two set apart.
+
+Runs of `signoff sim signoff/vref.toml codes --samples 0 --at rsh_rhigh=... --at rsh_rsil=...` on the schematic:
+
+| corner | rhigh, rsil (Ohm a square) | step max | step min | VREF code 0 / 31 | cover margin |
+|---|---|---|---|---|---|
+| tt | 1360, 7 (kit typical) | 0.528% | 0.456% | 0.8223 / 0.9569 V | 7.52% |
+| tt | 1700, 6.02 | 0.641% | 0.538% | 0.8221 / 0.9855 V | 7.63% |
+| tt | 1020, 7.98 | 0.415% | 0.369% | 0.8224 / 0.9282 V | 4.29% |
+| slow_cold | 1700, 7.98 (kit wcs) | 0.506% | 0.401% | 0.8600 / 0.9918 V | (-40 C, not the coverage condition) |
+| slow_cold | 1700, 6.02 | 0.562% | 0.481% | 0.8651 / 1.0157 V | (-40 C, not the coverage condition) |
+| fast_hot | 1700, 6.02 | 0.702% | 0.583% | 0.7698 / 0.9385 V | (125 C, not the coverage condition) |
+| fast_hot | 1020, 7.98 | 0.423% | 0.376% | 0.7652 / 0.8658 V | (125 C, not the coverage condition) |
+
+Cause. The step is I x Rseg = n VT ln(24) x Rseg / R1. With Rseg of rhigh and R1 a share s of rsil, the step's TC is about 1/T + s (TCrhigh - TCrsil) = 3300 - 5400 s ppm/K, flat at s = 0.6, and its split sensitivity is s (d_rhigh - d_rsil), 0.6 x (25% + 14%) = 23% at the kit's limits. Adding rppd to R1 or rsil to the segments gives the same product: a flat step needs a TC difference of about -3300 ppm/K between Rseg and R1, and the kit's three poly resistors carry that difference only together with their independent process spreads. Lowering s to 0.5 gives a worst factor of about 1.27 (split 1.20, heat 1.06), and raising it to 0.7 about 1.31 (cold), against 1.24 at 0.6. At fast_hot the step also grows because VREF at code 0 falls to 0.770 V at 125 C.
+
+What would close it. At s = 0.6, the fast_hot split figure falls below 0.6% only with a nominal maximum near 0.45% at tt, a span of about 13% against the 15% that the untrimmed spread takes (process 4%, mismatch 2.5%, and the split moves code 16 by -1.7% to +1.6%). Segments that grow geometrically with the code, so that every step is the same share of VREF, take about 7% off the largest step for the same span. Neither was simulated yet; the row stays in signoff/pending with its figure.
