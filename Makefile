@@ -22,14 +22,13 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 # GENERATED LADDER NETLIST
-ladder: circuits/vref_ladder.sp
-
-circuits/vref_ladder.sp: circuits/gen_ladder.py
+# Always typed out again from its generator, so a build never runs a stale copy.
+ladder:
 	$(PYTHON) circuits/gen_ladder.py
 
 # MAIN JOB: WHOLE-CIRCUIT TRIM AT TYPICAL
 trim: all
-	$(SIGNOFF) sim signoff/vref.toml search --corner tt
+	$(SIGNOFF) sim signoff/vref.toml search --corner tt --samples 0
 
 # SIGN-OFF AND TESTS
 signoff: all
