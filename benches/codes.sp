@@ -18,12 +18,6 @@ Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 .csparam rhigh_sheet = {rsh_rhigh}
 .csparam rsil_sheet = {rsh_rsil}
 
-* Inner nodes of the tap tree between two open switches hang on leakage
-* alone, which is near singular at -40 C; 1 TOhm to ground on every node
-* moves VREF by 30 uV at tt. Latches that flip between sweep points
-* need more Newton iterations than the default 50.
-.options rshunt=1e12 itl2=200
-
 .control
 set num_threads=1
 dc Vtap 0 62 2

@@ -31,9 +31,6 @@ Vtest vtest_source 0 {{vref_target}}
 Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 + ckset ckclr enset enclr tap bench_static_tap
 
-* Tree nodes between open switches hang on leakage alone (see codes.sp).
-.options rshunt=1e12 itl2=200
-
 .control
 set num_threads=1
 {body}

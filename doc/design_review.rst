@@ -116,13 +116,18 @@ Cases of the second review
      - A search starts only while READY is high and a request made earlier
        waits for it. A READY drop during a search abandons it, keeps DONE low
        and starts again from the MSB once READY returns.
-     - logic bench (pending)
+     - logic bench (pending); ``brownout`` (project row
+       brownout_deep_ready: READY falls when VDD collapses)
    * - S4
      - rsil and rhigh come from different process steps. At opposite limits
        (rhigh 10% high, rsil 10% low) the step grows by 8 to 13%, to 0.63 to
        0.65% against the 0.6% limit, and no corner separates them.
      - moderate
-     - Not built yet. The kit's corners move every resistor together, so the
-       case needs a bench of its own with the two sheet resistances set
-       apart.
-     - listed in ``signoff/pending``
+     - Open. The case holds: with the kit's own limits apart (rhigh 1700,
+       rsil 6.02 Ohm a square) the largest step is 0.641% at tt and 0.702%
+       at fast_hot. A flat step and a split-insensitive step pull the rsil
+       share of R1 in opposite directions (``doc/notes/resistor-split.md``);
+       the step and span still have to be rebalanced.
+     - ``codes`` with the two sheet resistances set apart (project rows
+       trim_step_split, trim_monotonic_split, trim_coverage_split);
+       trim_step_split stands in ``signoff/pending``

@@ -5,3 +5,11 @@
 .nodeset v(xdut.pg)={vdd-0.8} v(xdut.ng)=1.1 v(xdut.ltop)=0.95 v(xdut.lbot)=0.5
 + v(xdut.xcore.pcb)={vdd-0.9} v(xdut.xcore.nc)={vdd-1.1}
 + v(xdut.xcomparator.q)=0 v(xdut.xcomparator.qb)={vdd}
+
+* NEWTON LIMITS
+* Inner nodes of the tap tree between two open switches hang on leakage
+* alone, which is near singular at -40 C; 1 TOhm to ground on every node
+* moves VREF by 30 uV at tt. Latches that flip between sweep points, and
+* the operating points of the line and start-up benches, need more Newton
+* iterations than the defaults of 100 and 50.
+.options rshunt=1e12 itl1=300 itl2=200
