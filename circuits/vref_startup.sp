@@ -17,7 +17,7 @@ XMN2 POR XB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * READY follows the running node XB, not the inverse of POR, so it also
 * falls when VDD collapses under a live VDDL.
 XMP3 READYB XB VDDL VDDL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ hv gate takes the 3.3 V swing of XB
-XMN3 READYB XB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN3 READYB XB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, drives one lv inverter
 XMP4 READY READYB VDDL VDDL sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.2 V stage restores the edge
-XMN4 READY READYB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN4 READY READYB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, READY drives one logic buffer
 .ends vref_startup

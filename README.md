@@ -22,7 +22,46 @@ An always-on, production-trimmed voltage reference for an SG13G2 automotive cont
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from one run of the README's test command, `signoff run signoff/vref.toml`, on a clean clone of commit 62ee791 on 2026-12-25 (`build/signoff/vref/spec/values.csv` of that run). Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| trimmed_accuracy (%) | at most 3 | 0.767 | 0.978 | 0.948 | met |
+| line_regulation (%) | at most 1 | 0.0090 | 0.0094 | 0.0066 | met |
+| trim_step (%) | at most 0.6 | 0.528 | 0.506 | 0.517 | met |
+| trim_monotonic (%) | at least 0 | 0.456 | 0.401 | 0.449 | met |
+| trim_coverage (%) | at least 0 | 7.52 | 3.25 | 2.25 | met |
+| trim_coverage_mismatch (%) | at least 0 | 6.69 to 7.73 | | | met |
+| untrimmed_error (%), printed only | none | 0.19 | 4.88 | -4.66 | |
+| untrimmed_deviation (%), printed only | none | 0.77 | 0.91 | 0.79 | |
+| function_typical (%) | at most 1.5 | 0.160 (code 16) | | | met |
+| search_accuracy (%) | at most 1.5 | 0.160 | 0.052 | 0.293 | met |
+| search_accuracy_mismatch (%) | at most 1.5 | 0.0004 to 0.379 | | | met |
+| startup_settling (us) | at most 100 | 10.06 | 10.29 | 10.02 | met |
+| quiescent_current (uA) | at most 30 | 14.79 | | | met |
+| loop_gain_margin (dB) | at least 6 | 8.51 | 8.44 | 8.63 | met |
+| psrr (dB), stretch | at least 40 | 72.6 | 70.5 | 73.2 | met |
+| output_noise (uV rms), stretch | at most 50 | 69.1 | 66.7 | 73.0 | missed (pending) |
+| model_agreement, logic_bench, flow rows | | | | | not built (pending) |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | met |
+
+Rows of the project's own (`signoff/vref.toml`), from the same run:
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| search_range_low, search_range_high (RANGE raised) | at least 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| search_kick (mV) | at most 1 | 0.035 | 0.014 | 0.468 | met |
+| brownout_recovery (%) | at most 0.1 | 0.0010 | 0.0000 | 0.0004 | met |
+| brownout_deep (%) | at most 0.1 | 0.0016 | 0.00002 | 0.0004 | met |
+| brownout_deep_ready (READY fell) | at least 1 | 1 | 1 | 1 | met |
+| startup_final (%) | at most 1 | 0.0005 | 0.00004 | 0.0017 | met |
+| startup_forced (%) | at most 1 | 0.00001 | 0.0031 | 0.0017 | met |
+| startup_slow_ramp (%) | at most 1 | 0.00001 | 0.00005 | 0.0017 | met |
+| trim_step_split (%), rhigh 1700, rsil 6.02 Ohm a square | at most 0.6 | 0.641 | 0.562 | 0.702 | missed (pending) |
+| trim_monotonic_split (%) | at least 0 | 0.538 | 0.481 | 0.583 | met |
+| trim_coverage_split (%), rhigh 1020, rsil 7.98 Ohm a square | at least 0 | 4.28 | | | met |
+
+The verdict of that run is SIGNOFF OPEN: every failed item stands in `signoff/pending`. The DC starting point changed after that run (`.options rshunt=1e12 itl1=300 itl2=200` in `benches/lib/nodeset.sp`); single runs of `signoff sim` afterwards gave line_regulation 0.0075% at tt and left the other figures that were rerun (codes, loop, noise and psrr at tt, startup and startup_forced at slow_cold) unchanged to the digits shown.
 
 ## Set-up and use
 
@@ -30,7 +69,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPI
 
 | command | what it does |
 |---|---|
-| `make trim` | main job: builds the trim logic for co-simulation and runs the whole-circuit trim at typical (`signoff sim signoff/vref.toml search --corner tt`) |
+| `make trim` | main job: builds the trim logic for co-simulation and runs the whole-circuit trim at typical, one run without mismatch samples (`signoff sim signoff/vref.toml search --corner tt --samples 0`) |
 | `make test` | test command: unit tests of the trim bench's measurement code, `signoff run signoff/vref.toml` whole, and the pending list; ends with `N passed, N failed` |
 | `make blocks` | the block benches of the first cut at tt |
 
@@ -85,7 +124,26 @@ The ladder tap index is 2 x code + half. Six level shifters carry it, a seventh 
 
 ## Benches
 
-BENCH_SECTION
+Every bench instantiates `vref_top` with every block in transistors; logic levels reach the level shifters through kit `sg13g2_buf_1` cells. VTEST comes through `bench_pad` (1 kOhm, 2 pF of kit MIM, the kit's `diodevdd_2kv` and `diodevss_2kv`) and VREF carries 1 pF of kit MIM (`bench_load`). Each ngspice run has one thread. The times are the wall times of each single-thread run in the run named under Results, with eight runs sharing eight cores; they stand for the CPU time of a run.
+
+| bench | what it runs | figures | time a run (tt / slow_cold / fast_hot) |
+|---|---|---|---|
+| codes | DC sweep of the tap index over the 32 codes; also with rsil and rhigh apart | step_max_pct, step_min_pct, cover_margin_pct | 6 / 28 / 3 s |
+| trim | command (`benches/trim.py`): nearest code at 27 C, 3.3 V, then -40 to 125 C in 15 C steps at 2.97, 3.3 and 3.63 V | deviation_pct, cover_margin_pct, untrimmed_*, code | 20 / 14 / 15 s, 22 s a mismatch sample |
+| line | DC sweep of VDD 2.97 to 3.63 V at codes 0, 16, 31 | shift_pct | 19 / 14 / 4 s |
+| search | whole circuit, trim logic under d_cosim (Verilator), 5-bit search against VTEST = 0.890 V, 52 us | error_pct, code, kick_mv | 112 / 162 / 113 s, 119 s a mismatch sample |
+| search_range | two searches, VTEST 20% below and 20% above the target | range_low, range_high | 252 / 334 / 233 s |
+| brownout | field load of code 5, VDD dips to 2.0 V and then to 0.3 V for 20 us each with VDDL up | error_pct, deep_error_pct, deep_ready_fell | 122 / 165 / 101 s |
+| startup | 10 us VDD ramp from 0 V, VDDL off, 300 us | settle_us, final_error_pct | 19 / 22 / 12 s |
+| startup_forced | core clamped at zero current at steady VDD, released at 5 us | error_pct | 18 / 33 / 16 s |
+| startup_slow | 10 ms VDD ramp, 11 ms | error_pct | 68 / 81 / 54 s |
+| iq | transient after start-up, comparator clock stopped | supply_ua | 15 s (tt only) |
+| loop | .ac with the loop probe `Vloop` in the core | gain_margin_db | 2 / 5 / 1 s |
+| psrr | .ac of VDD at code 16 | psrr_1khz_db | 1 / 2 / 1 s |
+| noise | .noise at code 16, 10 Hz to 100 kHz | output_uv | 2 / 2 / 1 s |
+| reset | command (`benches/reset.py`): the trim logic in Icarus, outputs after reset | unknown_outputs | under 1 s |
+
+The whole `signoff run` took 13 minutes of wall time and 82 CPU minutes on 8 cores, with 20 mismatch samples each of `search` and `trim`. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current.
 
 ## Files
 
