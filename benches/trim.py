@@ -23,6 +23,7 @@ DECK = """trim bench: {title}
 .include {root}/benches/lib/target.sp
 .include {root}/benches/lib/dut.sp
 .include {root}/benches/lib/nodeset.sp
+.include {root}/benches/lib/dc_sweep.sp
 
 Vdd vdd 0 3.3
 Vtap tap 0 32

@@ -7,9 +7,7 @@
 + v(xdut.xcomparator.q)=0 v(xdut.xcomparator.qb)={vdd}
 
 * NEWTON LIMITS
-* Inner nodes of the tap tree between two open switches hang on leakage
-* alone, which is near singular at -40 C; 1 TOhm to ground on every node
-* moves VREF by 30 uV at tt. Latches that flip between sweep points, and
-* the operating points of the line and start-up benches, need more Newton
-* iterations than the defaults of 100 and 50.
-.options rshunt=1e12 itl1=300 itl2=200
+* Latches that flip between sweep points, and the operating points of the
+* line and start-up benches, need more Newton iterations than the defaults
+* of 100 and 50.
+.options itl1=300 itl2=200

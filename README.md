@@ -61,7 +61,7 @@ Rows of the project's own (`signoff/vref.toml`), from the same run:
 | trim_monotonic_split (%) | at least 0 | 0.538 | 0.481 | 0.583 | met |
 | trim_coverage_split (%), rhigh 1020, rsil 7.98 Ohm a square | at least 0 | 4.28 | | | met |
 
-The verdict of that run is SIGNOFF OPEN: every failed item stands in `signoff/pending`. The DC starting point changed after that run (`.options rshunt=1e12 itl1=300 itl2=200` in `benches/lib/nodeset.sp`); single runs of `signoff sim` afterwards gave line_regulation 0.0075% at tt and left the other figures that were rerun (codes, loop, noise and psrr at tt, startup and startup_forced at slow_cold) unchanged to the digits shown.
+The verdict of that run is SIGNOFF OPEN: every failed item stands in `signoff/pending`. The benches' DC starting point changed after it (Newton limits in `benches/lib/nodeset.sp`, and `rshunt` in `benches/lib/dc_sweep.sp` for the DC sweeps; `doc/notes/dc-convergence.md`). Runs of `signoff sim signoff/vref.toml BENCH --samples 0` on the changed benches afterwards (codes, line, loop, psrr, noise, startup and startup_forced at all three corners, trim and startup_slow at slow_cold and fast_hot) gave the same figures to the digits shown, except line_regulation: 0.0075% at tt, 0.0095% at slow_cold and 0.0067% at fast_hot.
 
 ## Set-up and use
 
