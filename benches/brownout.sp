@@ -7,8 +7,10 @@ brownout bench: a loaded code survives VDD dips with VDDL up
 
 * SUPPLIES AND TESTER
 * VDD dips to 2.0 V for 20 us while VDDL stays up, then drops to 0.3 V
-* for 20 us, which collapses the core and the latches: READY must fall so
-* that the logic drives its code again once the core is back.
+* for 20 us, which stops the core and can lose the level shifters' state:
+* READY must fall so that the logic drives its code again once the core is
+* back. POR need not rise (at fast_hot it stays below 1 V), so
+* deep_restarted is printed only.
 Vdd vdd 0 PWL(0 0 10u {vdd} 50u {vdd} 51u 2.0 71u 2.0 72u {vdd}
 + 180u {vdd} 181u 0.3 201u 0.3 202u {vdd})
 Vddl vddl 0 PWL(0 0 12u 0 14u {vdd_logic})
