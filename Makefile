@@ -1,13 +1,15 @@
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
+MAGIC   ?= magic
 NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 
 COSIM := build/cosim/vref_trim_cosim.so
 RTL   := rtl/vref_trim.sv rtl/vref_trim_cosim.sv
 
-.PHONY: all cosim ladder trim signoff unit test blocks clean
+.PHONY: all cosim ladder layout layout-png trim signoff unit test blocks crossings clean
 
-all: cosim ladder
+all: cosim ladder layout
 
 # TRIM LOGIC FOR D_COSIM
 # vlnggen names its library after a .v source, so the .sv build comes out
@@ -25,6 +27,29 @@ $(COSIM): $(RTL)
 # Always typed out again from its generator, so a build never runs a stale copy.
 ladder:
 	$(PYTHON) circuits/gen_ladder.py
+
+# DRAWN BLOCKS
+# Magic draws each block from the kit's device generators into
+# build/layout/CELL_magic.gds; resistor_layers.py then adds the resistor
+# marker layers that Magic does not write.
+DRAWN   := vref_core vref_ladder
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py build/layout/$*_magic.gds $@
+
+
+# LAYOUT PICTURES FOR THE DATASHEET
+# Committed in doc/img, made from the built GDS by layout/layout_png.py.
+layout-png: layout
+	mkdir -p doc/img
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/layout_png.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; \
+	done
 
 # MAIN JOB: WHOLE-CIRCUIT TRIM AT TYPICAL
 trim: all
@@ -49,3 +74,8 @@ blocks: all
 	for bench in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF) sim benches/dev/blocks.toml $$bench --corner tt || exit 1; \
 	done
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# Outside CI. Writes doc/crossings.md, failures included.
+crossings: all
+	$(PYTHON) benches/dev/crossings.py

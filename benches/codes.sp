@@ -1,5 +1,10 @@
 codes bench: VREF at each of the 32 codes
 .include circuits/vref_top.sp
+.include circuits/vref_core.sp
+.include circuits/vref_startup.sp
+.include circuits/vref_ladder.sp
+.include circuits/vref_level_shifter.sp
+.include circuits/vref_comparator.sp
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
 .include benches/lib/dut.sp

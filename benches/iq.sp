@@ -15,7 +15,7 @@ Vtap tap 0 32
 Xcode vddl_drivers 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 + ckset ckclr enset enclr tap bench_static_tap
 
-.options method=gear reltol=1e-4 chgtol=1e-16
+.include benches/lib/transient.sp
 .control
 set num_threads=1
 save i(Vdd) i(Vddl)

@@ -24,7 +24,7 @@ Vcode2 code_in2 0 0
 Vcode1 code_in1 0 0
 Vcode0 code_in0 0 0
 
-.options method=gear reltol=1e-4 chgtol=1e-16
+.include benches/lib/transient.sp
 .control
 set num_threads=1
 let vl = vdd_logic / 2

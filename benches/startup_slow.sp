@@ -15,7 +15,7 @@ Vtap tap 0 32
 Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 + ckset ckclr enset enclr tap bench_static_tap
 
-.options method=gear reltol=1e-4 chgtol=1e-16
+.include benches/lib/transient.sp
 .control
 set num_threads=1
 save v(vref)
@@ -23,8 +23,14 @@ save v(vref)
 * CONDUCTING REFERENCE
 * The operating point, started from the conducting state, is the code-16
 * value. A run that ends elsewhere has stayed in the zero-current state.
+* The ladder is singular in Newton's first steps at ss, 125 C, 2.97 V, so
+* the operating point takes 1 TOhm from every node to ground, and the
+* transient that follows does not (it stalled at the pad's ESD diodes with
+* them). Setting rshunt to 0 is ignored, so 1e30 stands for none.
+option rshunt=1e12
 op
 let vref_conducting = v(vref)
+option rshunt=1e30
 
 tran 1u 11m 0 1u
 

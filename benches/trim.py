@@ -1,30 +1,19 @@
 #!/usr/bin/env python3
 """Trim bench: nearest code at 27 C and 3.3 V, then VREF over temperature and supply."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim_measure import (cover_margin_pct, deviation_pct, nearest_code,  # noqa: E402
-                          read_figures, series)
+from command_deck import deck_header, simulate_figures  # noqa: E402
+from trim_measure import cover_margin_pct, deviation_pct, nearest_code, series  # noqa: E402
 
 ROOT = Path.cwd()
 SUPPLIES = (2.97, 3.3, 3.63)
 TEMPERATURES = range(-40, 126, 15)
 
-DECK = """trim bench: {title}
-.include {header}
-.include {netlist}
-.include {root}/circuits/vref_top.sp
-.include {root}/benches/lib/parts.sp
-.include {root}/benches/lib/target.sp
-.include {root}/benches/lib/dut.sp
-.include {root}/benches/lib/nodeset.sp
-.include {root}/benches/lib/dc_sweep.sp
-
+BODY = """
 Vdd vdd 0 3.3
 Vtap tap 0 32
 Vddl vddl 0 {{vdd_logic}}
@@ -70,16 +59,7 @@ def target_voltage():
 
 
 def simulate(name, title, body):
-    work = Path(os.environ["SIGNOFF_DIR"])
-    deck = work / f"{name}.sp"
-    deck.write_text(DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, body=body))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True,
-                         text=True, timeout=1200)
-    (work / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
-        raise SystemExit(f"trim: simulation {name} failed, see {name}.log")
-    return read_figures(run.stdout)
+    return simulate_figures("trim", name, deck_header(f"trim bench: {title}") + BODY.format(body=body))
 
 
 def sweep_body(code, prefix):

@@ -7,9 +7,10 @@ RSIL_W = "1u"
 RSIL_L = "200u"
 RHIGH_W = "2u"
 RHIGH_L = "0.75u"
+SEGMENT_L = "0.6u"  # shorter than the base unit, so the step holds 0.6% with the sheets apart
 
-BASE_RSIL_UNITS = 32
-BASE_RHIGH_UNITS = 48
+BASE_RSIL_UNITS = 34
+BASE_RHIGH_UNITS = 49
 TOP_RHIGH_UNITS = 1  # at least 1, it holds half tap 31 1/2
 
 # TREE SWITCHES
@@ -19,9 +20,6 @@ DIFFUSION_EXTENSION = 0.34  # um, single-finger hv junction length
 
 CODE_TAPS = 32
 LEVELS = 6
-
-# WIRE LOAD ESTIMATES
-LEVEL_WIRE_CAP = [1, 2, 4, 8, 16, 30]  # fF, level 6 is VREF with its route to the comparator
 
 OUTPUT = Path(__file__).with_name("vref_ladder.sp")
 
@@ -61,13 +59,13 @@ def string_lines():
     node = "LBOT"
     count = 0
 
-    def unit(kind, top, reason):
+    def unit(kind, top, reason, length=RHIGH_L):
         nonlocal node, count
         count += 1
         if kind == "rsil":
             size = f"w={RSIL_W} l={RSIL_L}"
         else:
-            size = f"w={RHIGH_W} l={RHIGH_L}"
+            size = f"w={RHIGH_W} l={length}"
         lines.append(f"XR{count} {node} {top} VSS {kind} {size} $ {reason}")
         node = top
 
@@ -81,8 +79,8 @@ def string_lines():
     lines.append("")
     lines.append("* TRIM SEGMENTS")
     for k in range(CODE_TAPS - 1):
-        unit("rhigh", half_tap(k), "two units make one trim step")
-        unit("rhigh", code_tap(k + 1), "two units make one trim step")
+        unit("rhigh", half_tap(k), "two units make one trim step", SEGMENT_L)
+        unit("rhigh", code_tap(k + 1), "two units make one trim step", SEGMENT_L)
 
     lines.append("")
     lines.append("* TOP PART")
@@ -93,7 +91,7 @@ def string_lines():
             top = "LTOP"
         else:
             top = f"T{i}"
-        unit("rhigh", top, "half step above tap 31, then headroom")
+        unit("rhigh", top, "half step above tap 31, then headroom", SEGMENT_L)
     return lines
 
 
@@ -114,15 +112,6 @@ def tree_lines():
     return lines
 
 
-def wire_lines():
-    lines = ["", "* WIRE LOAD"]
-    for level in range(1, LEVELS + 1):
-        for index in range(2 ** (LEVELS - level)):
-            node = tree_node(level, index)
-            lines.append(f"CW_{node} {node} VSS {LEVEL_WIRE_CAP[level - 1]}f $ wire load")
-    return lines
-
-
 def main():
     assert TOP_RHIGH_UNITS >= 1
     sel = " ".join(f"SEL{i}" for i in range(LEVELS))
@@ -135,7 +124,6 @@ def main():
     ]
     lines += string_lines()
     lines += tree_lines()
-    lines += wire_lines()
     lines += ["", ".ends vref_ladder", ""]
     OUTPUT.write_text("\n".join(lines))
 

@@ -1,4 +1,4 @@
-.subckt vref_core VDD VSS PG NG LTOP LBOT
+.subckt vref_core VDD VSS PG NG G4 LTOP LBOT
 
 * PMOS MIRROR
 XM1 S1 PG VDD VDD sg13_hv_pmos w=30u l=4.7u as=10.2p ad=10.2p ps=60.68u pd=60.68u $ 141 um2 for match, VSG near 1 V at slow_cold
@@ -10,7 +10,6 @@ XM3C LTOP PCB S3 S3 sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68
 
 * BRANCH 1
 XM4C PG NC D4 VSS sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ cascode, keeps M4 drain at NG over the supply
-Vloop NG G4 dc 0 $ loop-gain probe, opens the M4 gate line without moving the operating point
 XM4 D4 G4 A VSS sg13_hv_nmos w=150u l=1u as=51p ad=51p ps=300.7u pd=300.7u $ inversion coefficient under 0.1 at fast_hot, 150 um2 for offset
 
 * R1
@@ -92,11 +91,4 @@ XMNB PCB X1 VSS VSS sg13_hv_nmos w=20u l=3.5u as=6.8p ad=6.8p ps=40.68u pd=40.68
 XMPB Q PCB VDD VDD sg13_hv_pmos w=5u l=4.7u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ its VDS sets the VDS of M1 to M3
 XMPBC PCB PCB Q Q sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ wide, so its VSG stays below that of M1C
 
-* WIRE LOADS
-CWPG PG VSS 60f $ wire load
-CWNG NG VSS 20f $ wire load
-CWA A VSS 30f $ wire load
-CWC C VSS 30f $ wire load
-CWLTOP LTOP VSS 40f $ wire load
-CWLBOT LBOT VSS 40f $ wire load
 .ends vref_core

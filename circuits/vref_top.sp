@@ -3,7 +3,8 @@
 + CKSET CKCLR ENSET ENCLR CMP READY
 
 * CORE AND START-UP
-Xcore VDD VSS PG NG LTOP LBOT vref_core
+* The M4 gate port joins NG here, and the loop bench opens it with a probe.
+Xcore VDD VSS PG NG NG LTOP LBOT vref_core
 Xstartup VDD VDDL VSS PG NG POR READY vref_startup
 
 * LADDER AND TAP TREE

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Project test run: unit tests, the whole sign-off run, the pending list."""
+"""Project test run: unit tests, a whole sign-off run of each configuration, the pending list."""
 
 import subprocess
 import sys
@@ -16,19 +16,27 @@ def unit_tests():
     return result.testsRun - failed, failed
 
 
-def signoff_run():
-    print("\n== signoff run signoff/vref.toml", flush=True)
-    run = subprocess.run(["signoff", "run", "signoff/vref.toml"], cwd=ROOT)
+def configurations():
+    """Every sign-off configuration in signoff/; the limits and corners are their includes."""
+    return sorted(path for path in (ROOT / "signoff").glob("*.toml")
+                  if not path.name.endswith(".limits.toml") and path.name != "corners.toml")
+
+
+def signoff_run(config):
+    name = config.relative_to(ROOT)
+    print(f"\n== signoff run {name}", flush=True)
+    run = subprocess.run(["signoff", "run", str(name)], cwd=ROOT)
     return run.returncode == 0
 
 
 def main():
     passed, failed = unit_tests()
-    if signoff_run():
-        passed += 1
-    else:
-        failed += 1
-        print("signoff run failed")
+    for config in configurations():
+        if signoff_run(config):
+            passed += 1
+        else:
+            failed += 1
+            print(f"signoff run {config.name} failed")
 
     print("\n== signoff/pending")
     print((ROOT / "signoff/pending").read_text(), end="")

@@ -1,0 +1,379 @@
+# SIZES AND COUNTS
+set rsil_w 1.0
+set rsil_l 200.0
+set rhigh_w 2.0
+set base_l 0.75                    ;# base rhigh unit, the same as in R1
+set segment_l 0.6                  ;# trim unit
+set base_rsil_units 34
+set base_rhigh_units 49
+set base_rhigh_rows 7
+set code_taps 32
+set switch_w 1.0
+set switch_l 0.45
+
+# GENERATOR GEOMETRY
+set rsil_pitch [expr {$rsil_w + 0.18}]
+set rhigh_pitch [expr {$rhigh_w + 0.48}]
+set base_row_pitch [expr {$base_l + 1.38}]   ;# end caps of 0.43 and 0.52 between rows
+set rsil_contact 0.2                         ;# body end to contact row centre
+set rhigh_contact 0.24
+set rsil_pad 0.21                            ;# Metal1 end pad height
+set rhigh_pad 0.29
+set rhigh_pad2 0.37                          ;# Metal2 end pad height
+set ring_inset 0.46                          ;# array outline to guard ring centre
+set rsil_ring 0.6                            ;# poly to guard ring diffusion
+set strip [expr {$switch_l + 0.38}]          ;# pair centre to outer diffusion strip
+set gate_pad [expr {$switch_w / 2 + 0.22}]   ;# channel centre to gate contact
+set gate_pad_width 0.23
+set gate_pad_height 0.29
+set gate_shift 0.095                         ;# outline centre to channel centre, one gate contact
+
+# FLOORPLAN
+set track 0.5
+set clearance 0.4                  ;# pad edge to the first track
+set gap 4.0                        ;# between blocks
+set row_pitch 4.0                  ;# tree levels
+set tree_margin 3.5
+set far 1000.0
+
+set segments [expr {$code_taps - 1}]
+set slots [expr {2 * $segments + 1}]
+set levels [expr {int(round(log(2 * $code_taps) / log(2)))}]
+set base_columns [expr {($base_rhigh_units + $base_rhigh_rows - 1) / $base_rhigh_rows}]
+
+# HELPERS
+# The generators always draw at the origin, so the block is built $far um
+# away, each device is drawn at the origin and moved into place, and the
+# block is moved back at the end.
+
+proc um {value} {
+    return [format %.3fum [expr {round(($value + $::far) * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc strap {layer x1 y1 x2 y2 {width 0.2}} {
+    set half [expr {$width / 2}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc polyline {layer args} {
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        strap $layer $x1 $y1 $x2 $y2
+    }
+}
+
+proc via2 {x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    units internal
+    sg13g2::via2_draw
+    units microns
+}
+
+proc pin {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Draws one generator cell at the origin, leaves it selected and returns its
+# outline.
+proc device {name params} {
+    set p [dict merge [sg13g2::${name}_defaults] $params {doports 0}]
+    sg13g2::${name}_draw $p
+    box values -300um -300um 300um 300um
+    select area
+    return [select bbox]
+}
+
+proc place {x y} {
+    move e [um $x]
+    move n [um $y]
+    select clear
+}
+
+# Returns the width and height of the array placed with its lower left
+# corner at x y.
+proc resistor_array {name params x y} {
+    lassign [device $name $params] x1 y1 x2 y2
+    place [expr {$x - $x1}] [expr {$y - $y1}]
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Two switches on one output diffusion, the left gate contacted from above
+# and the right one from below. With a single gate contact the generator
+# centres the outline, not the channel.
+proc switch_pair {x y} {
+    set params [list w $::switch_w l $::switch_l nf 1]
+    device sg13_hv_nmos [concat $params {topc 1 botc 0}]
+    place [expr {$x - $::strip / 2}] [expr {$y + $::gate_shift}]
+    device sg13_hv_nmos [concat $params {topc 0 botc 1}]
+    place [expr {$x + $::strip / 2}] [expr {$y - $::gate_shift}]
+}
+
+cellname create vref_ladder
+load vref_ladder
+
+# R2 BASE, RHIGH
+# The units run in columns, down the east column first and then up and down
+# towards the west.
+set base_nx [expr {$base_columns + 2}]
+set params [list w $rhigh_w l $base_l nx $base_nx m $base_rhigh_rows bar 0]
+lassign [resistor_array rhigh $params 0 0] base_width base_height
+set base_x0 [expr {$base_width / 2 - ($base_nx - 1) / 2.0 * $rhigh_pitch}]
+set base_y0 [expr {$base_height / 2 - ($base_rhigh_rows - 1) / 2.0 * $base_row_pitch}]
+set base_end [expr {$base_l / 2 + $rhigh_contact}]
+
+# Returns the centre of base unit n and the side of its upper end in the string.
+proc base_unit {n} {
+    set column [expr {$n / $::base_rhigh_rows}]
+    set row [expr {$n % $::base_rhigh_rows}]
+    set side [expr {$column % 2 == 0 ? -1 : 1}]
+    if {$side < 0} {set row [expr {$::base_rhigh_rows - 1 - $row}]}
+    set x [expr {$::base_x0 + ($::base_columns - $column) * $::rhigh_pitch}]
+    set y [expr {$::base_y0 + $row * $::base_row_pitch}]
+    return [list $x $y $side]
+}
+
+# R2 BASE, RSIL
+# The ring is moved out from the generator's 0.48 um, which leaves EXTBlock
+# 0.2 um from the ring's pSD (EXTB.c).
+set rsil_nx [expr {$base_rsil_units + 2}]
+set rsil_bottom [expr {$base_height + $gap}]
+set params [list w $rsil_w l $rsil_l nx $rsil_nx bar 0 res_diff_spacing $rsil_ring end_spacing $rsil_ring]
+lassign [resistor_array rsil $params 0 $rsil_bottom] rsil_width rsil_height
+set rsil_x0 [expr {$rsil_width / 2 - ($rsil_nx - 1) / 2.0 * $rsil_pitch}]
+set rsil_y [expr {$rsil_bottom + $rsil_height / 2}]
+set rsil_end [expr {$rsil_l / 2 + $rsil_contact}]
+
+# ROWS
+for {set level 1} {$level <= $levels} {incr level} {
+    set row_y($level) [expr {$tree_margin + ($levels - $level) * $row_pitch}]
+}
+set outer_track [expr {$row_y(1) + $tree_margin}]
+set segment_end [expr {$segment_l / 2 + $rhigh_contact}]
+set trim_y [expr {$outer_track + ($segments - 1) * $track + $clearance + $rhigh_pad2 / 2 + $segment_end}]
+
+# TRIM SEGMENTS
+# Unit 2k runs from tap k to half tap k in slot k, and unit 2k+1 on to tap k+1
+# in the mirrored slot, so every step has its centroid in the middle of the
+# row. The top unit takes the middle slot.
+set trim_nx [expr {$slots + 2}]
+set trim_x [expr {$rsil_width + $gap}]
+lassign [device rhigh [list w $rhigh_w l $segment_l nx $trim_nx bar 0]] x1 y1 x2 y2
+place [expr {$trim_x - $x1}] $trim_y
+set trim_width [expr {$x2 - $x1}]
+set trim_height [expr {$y2 - $y1}]
+set trim_x0 [expr {$trim_x + $trim_width / 2 - ($trim_nx - 1) / 2.0 * $rhigh_pitch}]
+
+proc slot_x {slot} {
+    return [expr {$::trim_x0 + ($slot + 1) * $::rhigh_pitch}]
+}
+
+# SWITCH TREE
+for {set level 1} {$level <= $levels} {incr level} {
+    for {set index 0} {$index < 2 ** ($levels - $level)} {incr index} {
+        if {$level == 1} {
+            set x [slot_x $index]
+        } else {
+            set left $tree_x([expr {$level - 1}],[expr {2 * $index}])
+            set right $tree_x([expr {$level - 1}],[expr {2 * $index + 1}])
+            set x [expr {($left + $right) / 2}]
+        }
+        set tree_x($level,$index) $x
+        switch_pair $x $row_y($level)
+    }
+}
+
+# BASE WIRING
+set gap_low [expr {$base_height + 1.0}]
+set gap_high [expr {$base_height + 2.0}]
+
+# rsil units joined alternately at the top and the bottom
+for {set n 0} {$n < $base_rsil_units - 1} {incr n} {
+    set x [expr {$rsil_x0 + ($n + 1) * $rsil_pitch}]
+    set y [expr {$n % 2 == 0 ? $rsil_y + $rsil_end : $rsil_y - $rsil_end}]
+    strap m1 $x $y [expr {$x + $rsil_pitch}] $y $rsil_pad
+}
+
+# rhigh units
+for {set n 0} {$n < $base_rhigh_units - 1} {incr n} {
+    lassign [base_unit $n] x y side
+    lassign [base_unit [expr {$n + 1}]] next_x next_y
+    set y [expr {$y + $side * $base_end}]
+    if {$next_x == $x} {
+        set next_y [expr {$next_y - $side * $base_end}]
+        rect m1 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $next_y
+    } else {
+        strap m1 $x $y $next_x $y $rhigh_pad
+    }
+}
+
+# LBOT on the first rsil unit
+set x [expr {$rsil_x0 + $rsil_pitch}]
+polyline m2 $x [expr {$rsil_y - $rsil_end}] $x $gap_high 0.1 $gap_high
+pin LBOT m2 0.2 $gap_high
+
+# rsil to rhigh
+set x [expr {$rsil_x0 + $base_rsil_units * $rsil_pitch}]
+lassign [base_unit 0] entry_x entry_y
+set entry_y [expr {$entry_y + $base_end}]
+if {$base_rsil_units % 2 == 0} {
+    polyline m2 $x [expr {$rsil_y - $rsil_end}] $x $gap_high $entry_x $gap_high $entry_x $entry_y
+} else {
+    via2 $x [expr {$rsil_y + $rsil_end}]
+    polyline m3 $x [expr {$rsil_y + $rsil_end}] $x $gap_high
+    via2 $x $gap_high
+    polyline m2 $x $gap_high $entry_x $gap_high $entry_x $entry_y
+}
+
+# rhigh to tap 0, in Metal3 over the arrays
+lassign [base_unit [expr {$base_rhigh_units - 1}]] x y side
+set y [expr {$y + $side * $base_end}]
+via2 $x $y
+set tap0_x [expr {$trim_x - 2.0}]
+set tap0_y [expr {$outer_track - $track}]
+polyline m3 $x $y $x $gap_low $tap0_x $gap_low $tap0_x $tap0_y [expr {[slot_x 0] - $strip}] $tap0_y
+
+# TRIM WIRING
+set top_pad [expr {$trim_y + $segment_end}]
+set bottom_pad [expr {$trim_y - $segment_end}]
+set inner_top [expr {$top_pad + $rhigh_pad2 / 2 + $clearance}]
+set inner_bottom [expr {$bottom_pad - $rhigh_pad2 / 2 - $clearance}]
+
+# nested Metal2 tracks, half taps above the row and taps below
+for {set k 0} {$k < $segments} {incr k} {
+    set left [slot_x $k]
+    set right [slot_x [expr {$slots - 1 - $k}]]
+    set y [expr {$inner_top + ($segments - 1 - $k) * $track}]
+    polyline m2 $left $top_pad $left $y $right $y $right $top_pad
+
+    set left [slot_x [expr {$k + 1}]]
+    set y [expr {$inner_bottom - ($segments - 1 - $k) * $track}]
+    polyline m2 $left $bottom_pad $left $y $right $y $right $bottom_pad
+}
+
+# tap k to the left switch of pair k, half tap k to the right one
+for {set k 0} {$k <= $segments} {incr k} {
+    foreach side {-1 1} pad [list $bottom_pad $top_pad] {
+        set x [expr {[slot_x $k] + $side * $strip}]
+        via2 $x $pad
+        polyline m3 $x $pad $x $row_y(1)
+        via2 $x $row_y(1)
+    }
+}
+
+set x [expr {[slot_x $segments] + $strip}]
+set y [expr {$inner_top + $segments * $track + 0.5}]
+polyline m3 $x $top_pad $x $y
+pin LTOP m3 $x $y
+
+# TREE WIRING
+set spine_x [expr {[slot_x $segments] + 2.0}]
+set label_x [expr {$spine_x + 1.0}]
+set gate_x [expr {$strip / 2}]
+
+for {set level 1} {$level <= $levels} {incr level} {
+    set y $row_y($level)
+    set bit [expr {$level - 1}]
+
+    # SELB above the row, SEL below it
+    set select_high [expr {$y + $gate_pad + $gate_pad_height / 2 + 0.4}]
+    set select_low [expr {$y - $gate_pad - $gate_pad_height / 2 - 0.4}]
+    set first [expr {$tree_x($level,0) - 0.8}]
+    strap m2 $first $select_high $label_x $select_high
+    strap m2 $first $select_low $label_x $select_low
+    pin SELB$bit m2 $label_x $select_high
+    pin SEL$bit m2 $label_x $select_low
+
+    for {set index 0} {$index < 2 ** ($levels - $level)} {incr index} {
+        set x $tree_x($level,$index)
+        set left [expr {$x - $gate_x - $gate_pad_width / 2}]
+        set right [expr {$x - $gate_x + $gate_pad_width / 2}]
+        rect m2 $left [expr {$y + $gate_pad - $gate_pad_height / 2}] $right $select_high
+        set left [expr {$x + $gate_x - $gate_pad_width / 2}]
+        set right [expr {$x + $gate_x + $gate_pad_width / 2}]
+        rect m2 $left [expr {$y - $gate_pad + $gate_pad_height / 2}] $right $select_low
+
+        # output down to the next level, jogging to its input strip
+        via2 $x $y
+        if {$level == $levels} {
+            set y_out [expr {$y - $tree_margin + 0.5}]
+            polyline m3 $x $y $x $y_out
+            pin VREF m3 $x $y_out
+        } else {
+            set next $tree_x([expr {$level + 1}],[expr {$index / 2}])
+            set input [expr {$index % 2 == 0 ? $next - $strip : $next + $strip}]
+            set channel [expr {$y - $row_pitch / 2}]
+            set next_y $row_y([expr {$level + 1}])
+            polyline m3 $x $y $x $channel $input $channel $input $next_y
+            via2 $input $next_y
+        }
+    }
+}
+
+# SUBSTRATE TIES AND VSS
+# A tap row above the tree and one below every level keep each switch well
+# inside the 20 um of LU.b.
+set tap_rows [list [expr {$row_y(1) + $row_pitch / 2}]]
+for {set level 1} {$level <= $levels} {incr level} {
+    lappend tap_rows [expr {$row_y($level) - $row_pitch / 2}]
+}
+set tap_west [expr {$tree_x(1,0) - 1.5}]
+foreach y $tap_rows {
+    rect psd $tap_west [expr {$y - 0.15}] $spine_x [expr {$y + 0.15}]
+    rect psc [expr {$tap_west + 0.07}] [expr {$y - 0.08}] [expr {$spine_x - 0.07}] [expr {$y + 0.08}]
+    rect m1 [expr {$tap_west + 0.02}] [expr {$y - 0.13}] [expr {$spine_x - 0.02}] [expr {$y + 0.13}]
+}
+
+set trim_ring_bottom [expr {$trim_y - $trim_height / 2 + $ring_inset}]
+set trim_ring_top [expr {$trim_y + $trim_height / 2 - $ring_inset}]
+strap m1 $spine_x [lindex $tap_rows end] $spine_x $trim_ring_bottom 0.5
+pin VSS m1 $spine_x [lindex $tap_rows end]
+
+# rings joined across the gaps
+strap m1 [expr {$rsil_width - $ring_inset}] $trim_y [expr {$trim_x + $ring_inset}] $trim_y 0.5
+strap m1 [expr {$base_width / 2}] [expr {$base_height - $ring_inset}] \
+    [expr {$base_width / 2}] [expr {$rsil_bottom + $ring_inset}] 0.5
+
+# dummies to their rings
+foreach position [list 0 [expr {$rsil_nx - 1}]] {
+    set x [expr {$rsil_x0 + $position * $rsil_pitch}]
+    strap m1 $x [expr {$rsil_bottom + $ring_inset}] $x [expr {$rsil_bottom + $rsil_height - $ring_inset}] 0.3
+}
+foreach position [list 0 [expr {$base_nx - 1}]] {
+    set x [expr {$base_x0 + $position * $rhigh_pitch}]
+    strap m1 $x $ring_inset $x [expr {$base_height - $ring_inset}] 0.3
+}
+for {set n $base_rhigh_units} {$n < $base_columns * $base_rhigh_rows} {incr n} {
+    lassign [base_unit $n] x y
+    foreach side {-1 1} {
+        set pad_y [expr {$y + $side * $base_end}]
+        strap m1 $base_x0 $pad_y $x $pad_y $rhigh_pad
+    }
+}
+foreach position [list 0 [expr {$trim_nx - 1}]] {
+    set x [expr {$trim_x0 + $position * $rhigh_pitch}]
+    strap m1 $x $trim_ring_bottom $x $trim_ring_top 0.3
+}
+
+# BACK TO THE ORIGIN
+box values [um -10] [um -10] [um 1000] [um 1000]
+select area
+move w ${far}um
+move s ${far}um
+units internal
+property FIXED_BBOX [select bbox]
+units microns
+select clear
+
+gds write build/layout/vref_ladder_magic.gds
+quit -noprompt

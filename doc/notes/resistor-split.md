@@ -16,4 +16,23 @@ Runs of `signoff sim signoff/vref.toml codes --samples 0 --at rsh_rhigh=... --at
 
 Cause. The step is I x Rseg = n VT ln(24) x Rseg / R1. With Rseg of rhigh and R1 a share s of rsil, the step's TC is about 1/T + s (TCrhigh - TCrsil) = 3300 - 5400 s ppm/K, flat at s = 0.6, and its split sensitivity is s (d_rhigh - d_rsil), 0.6 x (25% + 14%) = 23% at the kit's limits. Adding rppd to R1 or rsil to the segments gives the same product: a flat step needs a TC difference of about -3300 ppm/K between Rseg and R1, and the kit's three poly resistors carry that difference only together with their independent process spreads. Lowering s to 0.5 gives a worst factor of about 1.27 (split 1.20, heat 1.06), and raising it to 0.7 about 1.31 (cold), against 1.24 at 0.6. At fast_hot the step also grows because VREF at code 0 falls to 0.770 V at 125 C.
 
-What would close it. At s = 0.6, the fast_hot split figure falls below 0.6% only with a nominal maximum near 0.45% at tt, a span of about 13% against the 15% that the untrimmed spread takes (process 4%, mismatch 2.5%, and the split moves code 16 by -1.7% to +1.6%). Segments that grow geometrically with the code, so that every step is the same share of VREF, take about 7% off the largest step for the same span. Neither was simulated yet; the row stays in signoff/pending with its figure.
+What would close it. At s = 0.6, the fast_hot split figure falls below 0.6% only with a nominal maximum near 0.45% at tt, a span of about 13% against the 15% that the untrimmed spread takes (process 4%, mismatch 2.5%, and the split moves code 16 by -1.7% to +1.6%). Segments that grow geometrically with the code, so that every step is the same share of VREF, take about 7% off the largest step for the same span, but they make VREF(k) a table of taps.
+
+## Attempt 1: shorter segment units, base recentred
+
+We kept the segments uniform and scaled the step instead. Each segment unit is now an rhigh unit of w = 2 um and l = 0.6 um (505 Ohm at tt against 611 Ohm for the base and R1 unit, both with their contact resistance), so every step is 0.83 times its old size and the span shrinks from 15.1% to 12.5%. The shorter steps lowered code 16 by 12 mV, so the R2 base grew from 32 rsil and 48 rhigh units to 34 and 49, which puts code 16 back at 0.8916 V. The base's rsil share by resistance moves from 60.8% to 61.7% of R1's, a small first-order TC that the trim rows absorb.
+
+Runs of `signoff sim signoff/vref.toml codes` and `trim` (schematic, `--samples 0`, and `--samples 20` for the mismatch run at tt):
+
+| corner | sheets (Ohm a square) | step max | step min | trim coverage | trimmed accuracy |
+|---|---|---|---|---|---|
+| tt | kit typical | 0.430% | 0.381% | 6.23% | 1.02% |
+| tt | rhigh 1700, rsil 6.02 | 0.520% | 0.450% | | |
+| tt | rhigh 1020, rsil 7.98 | | | 3.76% (codes) | |
+| slow_cold | kit wcs | 0.402% | 0.354% | 1.92% | 0.65% |
+| slow_cold | rhigh 1700, rsil 6.02 | 0.491% | 0.400% | | |
+| fast_hot | kit bcs | 0.421% | 0.375% | 1.25% | 1.30% |
+| fast_hot | rhigh 1700, rsil 6.02 | 0.565% | 0.486% | | |
+| tt, 20 mismatch samples | kit typical | | | 5.40 to 6.40% | 0.98 to 1.15% |
+
+trim_step_split is met at every corner (0.565% at fast_hot). The cost is coverage: 1.25% is left at fast_hot and 1.92% at slow_cold, against 2.25% and 3.25% before, and the worst trimmed accuracy rose from 0.95% to 1.30% because the shorter units carry a larger share of contact resistance, whose TC differs from the rhigh body's. The crossings of the resistors against the transistors are recorded in `doc/crossings.md`.
