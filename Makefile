@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 COSIM := build/cosim/vref_trim_cosim.so
 RTL   := rtl/vref_trim.sv rtl/vref_trim_cosim.sv
 
-.PHONY: all cosim ladder layout layout-png trim signoff unit test blocks crossings clean
+.PHONY: all cosim ladder layout extracted layout-png trim signoff unit test blocks crossings clean
 
-all: cosim ladder layout
+all: cosim ladder layout extracted
 
 # TRIM LOGIC FOR D_COSIM
 # vlnggen names its library after a .v source, so the .sv build comes out
@@ -37,11 +37,28 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
+# Magic exits 0 after a Tcl error in batch, so its GDS is removed first and
+# must exist afterwards.
 build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
 	mkdir -p build/layout
+	rm -f build/layout/$*_magic.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s build/layout/$*_magic.gds || { tail -20 build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/resistor_layers.py build/layout/$*_magic.gds $@
 
+build/layout/vref_ladder.gds: layout/vref_ladder_sizes.tcl
+
+
+# EXTRACTED NETLISTS FOR THE WHOLE-CIRCUIT BENCHES
+# signoff extracts each drawn block (C only); ground_coupling.py lumps the
+# coupling capacitors to ground, which keeps the long transients of
+# signoff/vref.toml within CI's time. The blocks' own configurations
+# simulate Magic's netlist as it is.
+extracted: $(addprefix build/extracted/,$(addsuffix _grounded.spice,$(DRAWN)))
+
+build/extracted/%_grounded.spice: build/layout/%.gds layout/ground_coupling.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/ground_coupling.py build/extracted/$*.spice $@
 
 # LAYOUT PICTURES FOR THE DATASHEET
 # Committed in doc/img, made from the built GDS by layout/layout_png.py.

@@ -9,7 +9,7 @@ codes bench: VREF at each of the 32 codes
 .include benches/lib/target.sp
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
-.include benches/lib/dc_sweep.sp
+.include benches/lib/shunt.sp
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd_logic}

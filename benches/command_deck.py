@@ -17,7 +17,7 @@ HEADER = """{title}
 .include {root}/benches/lib/target.sp
 .include {root}/benches/lib/dut.sp
 .include {root}/benches/lib/nodeset.sp
-.include {root}/benches/lib/dc_sweep.sp
+.include {root}/benches/lib/shunt.sp
 """
 
 

@@ -18,24 +18,54 @@ MOS = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_hv_[np]mos)\b",
 BODY = """
 Vdd vdd 0 {{vdd}}
 Vddl vddl 0 {{vdd_logic}}
-Vtest vtest_source 0 {{vref_target}}
 Vlow low 0 0
 Vhigh high 0 {{vdd_logic}}
 
-* TAP 32, COMPARATOR ENABLED, CLOCK IN RESET
-Xdrivers vddl 0 low low low low low high high high high high high low
-+ low high high low
+* TESTER AT THE DECISION POINT
+* VTEST follows VREF, so the preamplifier sits balanced at the tap's common
+* mode, as at the last decisions of a search.
+Etest vtest_source 0 vref 0 1
+
+* TAP BITS, COMPARATOR ENABLED, CLOCK IN RESET
+Vset0 set_bit0 0 0
+Vset1 set_bit1 0 0
+Vset2 set_bit2 0 0
+Vset3 set_bit3 0 0
+Vset4 set_bit4 0 0
+Vset5 set_bit5 0 0
+Vclr0 clr_bit0 0 {{vdd_logic}}
+Vclr1 clr_bit1 0 {{vdd_logic}}
+Vclr2 clr_bit2 0 {{vdd_logic}}
+Vclr3 clr_bit3 0 {{vdd_logic}}
+Vclr4 clr_bit4 0 {{vdd_logic}}
+Vclr5 clr_bit5 0 {{vdd_logic}}
+Xdrivers vddl 0 set_bit0 set_bit1 set_bit2 set_bit3 set_bit4 set_bit5
++ clr_bit0 clr_bit1 clr_bit2 clr_bit3 clr_bit4 clr_bit5 low high high low
 + set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5 ckset ckclr enset enclr bench_drivers
 
 .control
 set num_threads=1
-op
-let enable = v(xdut.en)
-echo "enable_v = $&enable"
-{prints}
+{taps}
 .endc
 .end
 """
+
+# The lowest and the highest tap that a search compares: the pair's own
+# margin shrinks with the common mode, the tail's grows.
+TAPS = (0, 62)
+
+
+def tap_body(tap, prints):
+    """Set the six tap bits, solve, and print every margin with the tap as prefix."""
+    lines = []
+    for bit in range(6):
+        high = (tap >> bit) & 1
+        lines.append(f"alter vset{bit} = {'vdd_logic' if high else '0'}")
+        lines.append(f"alter vclr{bit} = {'0' if high else 'vdd_logic'}")
+    lines += ["op", "let enable = v(xdut.en)", f'echo "t{tap}_enable_v = $&enable"',
+              "let common = v(vref)", f'echo "t{tap}_vref_v = $&common"']
+    lines += [line.replace("PREFIX", f"t{tap}_") for line in prints]
+    return "\n".join(lines)
 
 
 def devices(netlist, cell):
@@ -66,27 +96,30 @@ def judged_devices(netlist):
 
 def main():
     judged = judged_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    prints = "\n".join(
-        f"let h{index} = @n.xdut.{path.lower()}.n{model.lower()}[vsat]\n"
-        f'echo "h{index} = $&h{index}"'
-        for index, (path, _, _, _, model) in enumerate(judged))
+    prints = []
+    for index, (path, _, _, _, model) in enumerate(judged):
+        prints.append(f"let h{index} = @n.xdut.{path.lower()}.n{model.lower()}[vsat]")
+        prints.append(f'echo "PREFIXh{index} = $&h{index}"')
     figures = simulate_figures("headroom", "headroom",
                                deck_header("headroom bench: saturation margins at the corner's supply")
-                               + BODY.format(prints=prints))
-    if figures.get("enable_v", 0) < 0.9 * float(os.environ["SIGNOFF_VDD"]):
-        raise SystemExit("headroom: the comparator enable is not high")
+                               + BODY.format(taps="\n".join(tap_body(tap, prints) for tap in TAPS)))
 
     margins = []
-    for index, (path, drain, gate, source, _) in enumerate(judged):
-        if f"h{index}" not in figures:
-            raise SystemExit(f"headroom: no margin for {path}")
-        margins.append((figures[f"h{index}"] * 1000, path, drain, gate, source))
+    for tap in TAPS:
+        if figures.get(f"t{tap}_enable_v", 0) < 0.9 * float(os.environ["SIGNOFF_VDD"]):
+            raise SystemExit(f"headroom: the comparator enable is not high at tap {tap}")
+        for index, (path, drain, gate, source, _) in enumerate(judged):
+            name = f"t{tap}_h{index}"
+            if name not in figures:
+                raise SystemExit(f"headroom: no margin for {path} at tap {tap}")
+            margins.append((figures[name] * 1000, tap, path, drain, gate, source))
     margins.sort()
-    for margin, path, drain, gate, source in margins:
-        print(f"# {path} (d {drain}, g {gate}, s {source}): {margin:.1f} mV")
-    print(f"worst device: {margins[0][1]}")
-    print(f"devices = {len(margins)}")
-    print(f"headroom_mv = {margins[0][0]:.2f}")
+    for margin, tap, path, drain, gate, source in margins:
+        print(f"# tap {tap}, {path} (d {drain}, g {gate}, s {source}): {margin:.1f} mV")
+    worst = margins[0]
+    print(f"worst device: {worst[2]} at tap {worst[1]}")
+    print(f"devices = {len(judged)}")
+    print(f"headroom_mv = {worst[0]:.2f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ line bench: VREF over 2.97 to 3.63 V at codes 0, 16 and 31
 .include benches/lib/target.sp
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
-.include benches/lib/dc_sweep.sp
+.include benches/lib/shunt.sp
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd_logic}

@@ -4,6 +4,7 @@ startup_forced bench: core held at zero current at steady VDD, then released
 .include benches/lib/target.sp
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
+.include benches/lib/shunt.sp
 
 Vdd vdd 0 {vdd}
 
@@ -32,14 +33,8 @@ save v(vref)
 * CONDUCTING REFERENCE
 * The operating point, started from the conducting state, is the code-16
 * value. A run that ends elsewhere has stayed in the zero-current state.
-* The ladder is singular in Newton's first steps at ss, 125 C, 2.97 V, so
-* the operating point takes 1 TOhm from every node to ground, and the
-* transient that follows does not (it stalled at the pad's ESD diodes with
-* them). Setting rshunt to 0 is ignored, so 1e30 stands for none.
-option rshunt=1e12
 op
 let vref_conducting = v(vref)
-option rshunt=1e30
 
 tran 50n 300u 0 200n
 

@@ -4,6 +4,7 @@ startup_slow bench: 10 ms supply ramp with the 1.2 V rail off
 .include benches/lib/target.sp
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
+.include benches/lib/shunt.sp
 
 Vdd vdd 0 DC {vdd} PWL(0 0 10m {vdd})
 * VDDL is off in the transient; the operating point for the reference sees
@@ -23,14 +24,8 @@ save v(vref)
 * CONDUCTING REFERENCE
 * The operating point, started from the conducting state, is the code-16
 * value. A run that ends elsewhere has stayed in the zero-current state.
-* The ladder is singular in Newton's first steps at ss, 125 C, 2.97 V, so
-* the operating point takes 1 TOhm from every node to ground, and the
-* transient that follows does not (it stalled at the pad's ESD diodes with
-* them). Setting rshunt to 0 is ignored, so 1e30 stands for none.
-option rshunt=1e12
 op
 let vref_conducting = v(vref)
-option rshunt=1e30
 
 tran 1u 11m 0 1u
 

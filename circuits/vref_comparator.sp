@@ -20,8 +20,8 @@ C8 INN VSS 5f   ; wire load
 
 * The cascode gates sit at VSS and their wells at their sources. This holds DP and DN
 * near 1 V, below the 0.85 V input plus the pair threshold, while the outputs stay below 0.75 V.
-XMC1 AP VSS DP DP sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; narrow, so its source sits 0.4 V or more above its drain
-XMC2 AN VSS DN DN sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; narrow, so its source sits 0.4 V or more above its drain
+XMC1 AP VSS DP DP sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; its VSG sets the pair drains, near 1 V at tt and low enough for the pair at fast_hot
+XMC2 AN VSS DN DN sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; its VSG sets the pair drains, near 1 V at tt and low enough for the pair at fast_hot
 
 * PREAMPLIFIER LOADS
 XR1 AP VSS VSS rhigh w=1u l=100u b=0   ; 148 kOhm, 0.5 V drop and a gain of 10 at tt

@@ -1,11 +1,14 @@
+# STALE OUTPUT
+# Magic exits 0 after a Tcl error in batch, so the last GDS is removed before
+# anything can fail, and resistor_layers.py then finds none to convert.
+file delete build/layout/vref_ladder_magic.gds
+
 # SIZES AND COUNTS
+source layout/vref_ladder_sizes.tcl   ;# base counts and trim lengths, from circuits/gen_ladder.py
 set rsil_w 1.0
 set rsil_l 200.0
 set rhigh_w 2.0
 set base_l 0.75                    ;# base rhigh unit, the same as in R1
-set segment_l 0.6                  ;# trim unit
-set base_rsil_units 34
-set base_rhigh_units 49
 set base_rhigh_rows 7
 set code_taps 32
 set switch_w 1.0
@@ -38,6 +41,7 @@ set far 1000.0
 
 set segments [expr {$code_taps - 1}]
 set slots [expr {2 * $segments + 1}]
+set longest [tcl::mathfunc::max {*}$segment_lengths $top_length]
 set levels [expr {int(round(log(2 * $code_taps) / log(2)))}]
 set base_columns [expr {($base_rhigh_units + $base_rhigh_rows - 1) / $base_rhigh_rows}]
 
@@ -108,6 +112,31 @@ proc resistor_array {name params x y} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
+# The generator centres the body on the origin, so a length that is an odd
+# number of 5 nm steps would put both ends off grid. Such a unit is drawn one
+# step shorter and its upper half stretched by the step. Returns the lower and
+# upper end of the body, measured from the centre it is drawn on.
+proc body_ends {length} {
+    set steps [expr {round($length / 0.005)}]
+    return [list [expr {$steps / 2 * 0.005}] [expr {($steps + 1) / 2 * 0.005}]]
+}
+
+proc trim_unit {slot length} {
+    lassign [body_ends $length] lower upper
+    device rhigh [list w $::rhigh_w l [expr {2 * $lower}] bar 0 guard 0]
+    if {$upper > $lower} {
+        select clear
+        box values -300um 0um 300um 300um
+        select area
+        stretch n 0.005um
+        box values -300um -300um 300um 300um
+        select area
+    }
+    place [slot_x $slot] $::trim_y
+    set ::top_pad($slot) [expr {$::trim_y + $upper + $::rhigh_contact}]
+    set ::bottom_pad($slot) [expr {$::trim_y - $lower - $::rhigh_contact}]
+}
+
 # Two switches on one output diffusion, the left gate contacted from above
 # and the right one from below. With a single gate contact the generator
 # centres the outline, not the channel.
@@ -159,23 +188,26 @@ for {set level 1} {$level <= $levels} {incr level} {
     set row_y($level) [expr {$tree_margin + ($levels - $level) * $row_pitch}]
 }
 set outer_track [expr {$row_y(1) + $tree_margin}]
-set segment_end [expr {$segment_l / 2 + $rhigh_contact}]
-set trim_y [expr {$outer_track + ($segments - 1) * $track + $clearance + $rhigh_pad2 / 2 + $segment_end}]
+lassign [body_ends $longest] lowest highest
+set trim_y [expr {$outer_track + ($segments - 1) * $track + $clearance + $rhigh_pad2 / 2 + $lowest + $rhigh_contact}]
 
 # TRIM SEGMENTS
 # Unit 2k runs from tap k to half tap k in slot k, and unit 2k+1 on to tap k+1
 # in the mirrored slot, so every step has its centroid in the middle of the
-# row. The top unit takes the middle slot.
-set trim_nx [expr {$slots + 2}]
+# row. The top unit takes the middle slot. The units have no guard ring
+# because the row holds no N+ active.
 set trim_x [expr {$rsil_width + $gap}]
-lassign [device rhigh [list w $rhigh_w l $segment_l nx $trim_nx bar 0]] x1 y1 x2 y2
-place [expr {$trim_x - $x1}] $trim_y
-set trim_width [expr {$x2 - $x1}]
-set trim_height [expr {$y2 - $y1}]
-set trim_x0 [expr {$trim_x + $trim_width / 2 - ($trim_nx - 1) / 2.0 * $rhigh_pitch}]
 
 proc slot_x {slot} {
-    return [expr {$::trim_x0 + ($slot + 1) * $::rhigh_pitch}]
+    return [expr {$::trim_x + $::rhigh_w / 2 + ($slot + 1) * $::rhigh_pitch}]
+}
+
+# dummy, segments 0 to 30, top unit, segments 30 to 0, dummy
+set dummy_length [lindex $segment_lengths 0]
+set slot -1
+foreach length [concat $dummy_length $segment_lengths $top_length [lreverse $segment_lengths] $dummy_length] {
+    trim_unit $slot $length
+    incr slot
 }
 
 # SWITCH TREE
@@ -244,26 +276,26 @@ set tap0_y [expr {$outer_track - $track}]
 polyline m3 $x $y $x $gap_low $tap0_x $gap_low $tap0_x $tap0_y [expr {[slot_x 0] - $strip}] $tap0_y
 
 # TRIM WIRING
-set top_pad [expr {$trim_y + $segment_end}]
-set bottom_pad [expr {$trim_y - $segment_end}]
-set inner_top [expr {$top_pad + $rhigh_pad2 / 2 + $clearance}]
-set inner_bottom [expr {$bottom_pad - $rhigh_pad2 / 2 - $clearance}]
+set inner_top [expr {$trim_y + $highest + $rhigh_contact + $rhigh_pad2 / 2 + $clearance}]
+set inner_bottom [expr {$trim_y - $lowest - $rhigh_contact - $rhigh_pad2 / 2 - $clearance}]
 
 # nested Metal2 tracks, half taps above the row and taps below
 for {set k 0} {$k < $segments} {incr k} {
+    set mirror [expr {$slots - 1 - $k}]
     set left [slot_x $k]
-    set right [slot_x [expr {$slots - 1 - $k}]]
+    set right [slot_x $mirror]
     set y [expr {$inner_top + ($segments - 1 - $k) * $track}]
-    polyline m2 $left $top_pad $left $y $right $y $right $top_pad
+    polyline m2 $left $top_pad($k) $left $y $right $y $right $top_pad($mirror)
 
-    set left [slot_x [expr {$k + 1}]]
+    set next [expr {$k + 1}]
+    set left [slot_x $next]
     set y [expr {$inner_bottom - ($segments - 1 - $k) * $track}]
-    polyline m2 $left $bottom_pad $left $y $right $y $right $bottom_pad
+    polyline m2 $left $bottom_pad($next) $left $y $right $y $right $bottom_pad($mirror)
 }
 
 # tap k to the left switch of pair k, half tap k to the right one
 for {set k 0} {$k <= $segments} {incr k} {
-    foreach side {-1 1} pad [list $bottom_pad $top_pad] {
+    foreach side {-1 1} pad [list $bottom_pad($k) $top_pad($k)] {
         set x [expr {[slot_x $k] + $side * $strip}]
         via2 $x $pad
         polyline m3 $x $pad $x $row_y(1)
@@ -273,7 +305,7 @@ for {set k 0} {$k <= $segments} {incr k} {
 
 set x [expr {[slot_x $segments] + $strip}]
 set y [expr {$inner_top + $segments * $track + 0.5}]
-polyline m3 $x $top_pad $x $y
+polyline m3 $x $top_pad($segments) $x $y
 pin LTOP m3 $x $y
 
 # TREE WIRING
@@ -334,13 +366,13 @@ foreach y $tap_rows {
     rect m1 [expr {$tap_west + 0.02}] [expr {$y - 0.13}] [expr {$spine_x - 0.02}] [expr {$y + 0.13}]
 }
 
-set trim_ring_bottom [expr {$trim_y - $trim_height / 2 + $ring_inset}]
-set trim_ring_top [expr {$trim_y + $trim_height / 2 - $ring_inset}]
-strap m1 $spine_x [lindex $tap_rows end] $spine_x $trim_ring_bottom 0.5
+# VSS bus under the trim row, from the rsil ring to the east dummy
+set bus_y [expr {$trim_y - $lowest - $rhigh_contact - $rhigh_pad / 2 - 0.6}]
+strap m1 [expr {$rsil_width - $ring_inset}] $bus_y [slot_x $slots] $bus_y 0.5
+strap m1 $spine_x [lindex $tap_rows end] $spine_x $bus_y 0.5
 pin VSS m1 $spine_x [lindex $tap_rows end]
 
-# rings joined across the gaps
-strap m1 [expr {$rsil_width - $ring_inset}] $trim_y [expr {$trim_x + $ring_inset}] $trim_y 0.5
+# rings joined across the gap
 strap m1 [expr {$base_width / 2}] [expr {$base_height - $ring_inset}] \
     [expr {$base_width / 2}] [expr {$rsil_bottom + $ring_inset}] 0.5
 
@@ -360,9 +392,8 @@ for {set n $base_rhigh_units} {$n < $base_columns * $base_rhigh_rows} {incr n} {
         strap m1 $base_x0 $pad_y $x $pad_y $rhigh_pad
     }
 }
-foreach position [list 0 [expr {$trim_nx - 1}]] {
-    set x [expr {$trim_x0 + $position * $rhigh_pitch}]
-    strap m1 $x $trim_ring_bottom $x $trim_ring_top 0.3
+foreach slot [list -1 $slots] {
+    strap m1 [slot_x $slot] $bus_y [slot_x $slot] $top_pad($slot) 0.3
 }
 
 # BACK TO THE ORIGIN
