@@ -76,7 +76,7 @@ def devices(netlist, cell):
     """
     body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist, re.I | re.M | re.S)
     if not body:
-        raise SystemExit(f"headroom: no subcircuit {cell} in the netlist")
+        raise ValueError(f"no subcircuit {cell} in the netlist")
     lines = re.sub(r"\n\+", " ", body.group(0)).splitlines()
     return [match.groups() for match in map(MOS.match, lines)
             if match and match.group(2).lower() != match.group(4).lower()]
@@ -90,12 +90,29 @@ def judged_devices(netlist):
               for name, drain, gate, source, model in devices(netlist, "vref_comparator")
               if name.lower() in PREAMP]
     if not core or len(preamp) != len(PREAMP):
-        raise SystemExit(f"headroom: {len(core)} core and {len(preamp)} preamplifier devices found")
+        raise ValueError(f"{len(core)} core and {len(preamp)} preamplifier devices found")
     return core + preamp
 
 
+def margins(judged, figures, taps, supply):
+    """(margin in mV, tap, path, drain, gate, source) of every judged device, least first."""
+    result = []
+    for tap in taps:
+        if figures.get(f"t{tap}_enable_v", 0) < 0.9 * supply:
+            raise ValueError(f"the comparator enable is not high at tap {tap}")
+        for index, (path, drain, gate, source, _) in enumerate(judged):
+            name = f"t{tap}_h{index}"
+            if name not in figures:
+                raise ValueError(f"no margin for {path} at tap {tap}")
+            result.append((figures[name] * 1000, tap, path, drain, gate, source))
+    return sorted(result)
+
+
 def main():
-    judged = judged_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    try:
+        judged = judged_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    except ValueError as error:
+        raise SystemExit(f"headroom: {error}")
     prints = []
     for index, (path, _, _, _, model) in enumerate(judged):
         prints.append(f"let h{index} = @n.xdut.{path.lower()}.n{model.lower()}[vsat]")
@@ -103,20 +120,14 @@ def main():
     figures = simulate_figures("headroom", "headroom",
                                deck_header("headroom bench: saturation margins at the corner's supply")
                                + BODY.format(taps="\n".join(tap_body(tap, prints) for tap in TAPS)))
+    try:
+        found = margins(judged, figures, TAPS, float(os.environ["SIGNOFF_VDD"]))
+    except ValueError as error:
+        raise SystemExit(f"headroom: {error}")
 
-    margins = []
-    for tap in TAPS:
-        if figures.get(f"t{tap}_enable_v", 0) < 0.9 * float(os.environ["SIGNOFF_VDD"]):
-            raise SystemExit(f"headroom: the comparator enable is not high at tap {tap}")
-        for index, (path, drain, gate, source, _) in enumerate(judged):
-            name = f"t{tap}_h{index}"
-            if name not in figures:
-                raise SystemExit(f"headroom: no margin for {path} at tap {tap}")
-            margins.append((figures[name] * 1000, tap, path, drain, gate, source))
-    margins.sort()
-    for margin, tap, path, drain, gate, source in margins:
+    for margin, tap, path, drain, gate, source in found:
         print(f"# tap {tap}, {path} (d {drain}, g {gate}, s {source}): {margin:.1f} mV")
-    worst = margins[0]
+    worst = found[0]
     print(f"worst device: {worst[2]} at tap {worst[1]}")
     print(f"devices = {len(judged)}")
     print(f"headroom_mv = {worst[0]:.2f}")

@@ -5,6 +5,7 @@ loop bench: loop gain of the self-biased core, opened at the M4 gate
 .include circuits/vref_comparator.sp
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
+.include benches/lib/shunt.sp
 
 * CORE WITH THE LOOP PROBE
 * The core's NG and M4-gate ports are joined in vref_top; here the probe

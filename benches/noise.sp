@@ -2,6 +2,7 @@ noise bench: VREF noise from 10 Hz to 100 kHz at code 16
 .include circuits/vref_top.sp
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
+.include benches/lib/shunt.sp
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
 

@@ -2,6 +2,7 @@ psrr bench: supply rejection of VREF at code 16
 .include circuits/vref_top.sp
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
+.include benches/lib/shunt.sp
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
 

@@ -123,11 +123,103 @@ Cases of the second review
        (rhigh 10% high, rsil 10% low) the step grows by 8 to 13%, to 0.63 to
        0.65% against the 0.6% limit, and no corner separates them.
      - moderate
-     - Open. The case holds: with the kit's own limits apart (rhigh 1700,
-       rsil 6.02 Ohm a square) the largest step is 0.641% at tt and 0.702%
-       at fast_hot. A flat step and a split-insensitive step pull the rsil
-       share of R1 in opposite directions (``doc/notes/resistor-split.md``);
-       the step and span still have to be rebalanced.
+     - Held at first: with the kit's own limits apart (rhigh 1700, rsil
+       6.02 Ohm a square) the largest step was 0.641% at tt and 0.702% at
+       fast_hot. Fixed by T2 below.
      - ``codes`` with the two sheet resistances set apart (project rows
-       trim_step_split, trim_monotonic_split, trim_coverage_split);
-       trim_step_split stands in ``signoff/pending``
+       trim_step_split, trim_monotonic_split, trim_coverage_split)
+
+Cases of the review of the first circuit
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The loop probe ``Vloop``, an ideal source, sat inside ``vref_core``.
+       LVS refuses ideal elements, and the IP must contain none.
+     - serious
+     - The core has separate NG and M4-gate ports, joined in ``vref_top``.
+       The ``loop`` bench builds its own top with the probe between them.
+     - LVS of the drawn core (``signoff/vref_core.toml``); ``loop`` on the
+       extracted core (loop_gain_margin, core_loop_gain_margin)
+   * - T2
+     - With rhigh and rsil at opposite sheet limits the largest step was
+       0.702% at fast_hot.
+     - moderate
+     - Shorter segment units that grow by 0.44% a code, so every step is
+       the same share of VREF, and a recentred R2 base
+       (``doc/notes/resistor-split.md``, attempts 1 and 2).
+     - ``codes`` (trim_step_split, trim_monotonic_split,
+       trim_coverage_split), ``trim`` at the corners and over mismatch,
+       ``doc/crossings.md``
+   * - T3
+     - The brownout bench compared VREF after each dip with VREF before it,
+       so a part stuck at code 16 passed.
+     - moderate
+     - VREF before the dips is also held against the code-5 tap of the
+       ladder at the same instant.
+     - ``brownout`` (project row brownout_loaded)
+   * - T4
+     - The start-up benches' conducting reference failed to converge at ss,
+       125 C, 2.97 V and fell back to an unsettled transient (VREF 0.17 V),
+       so final_error read 100%.
+     - serious
+     - 1 TOhm node shunts in the start-up benches, made possible by a
+       tighter current tolerance in every transient
+       (``doc/notes/startup-reference.md``).
+     - ``startup``, ``startup_forced``, ``startup_slow`` at the corners and
+       at the crossings of ``doc/crossings.md``
+   * - T5
+     - No bench showed the plan's 100 mV of saturation margin at 2.97 V.
+       Once one did, the comparator's preamplifier pair had 46 mV at
+       fast_hot.
+     - moderate
+     - Headroom bench over the core, its cascode bias and the preamplifier;
+       preamplifier cascodes of 6/2 um (``doc/notes/comparator-headroom.md``).
+     - ``headroom`` at 2.97 V at every corner (project row headroom)
+   * - T6
+     - The kit's resistor mismatch draws may be centred off nominal.
+     - moderate
+     - Measured: rhigh units sit about one sigma high over 20 samples,
+       rsil units are centred. R1 and the R2 base share their units, so
+       their ratio is unbiased (``doc/notes/resistor-mismatch-centring.md``).
+     - ``benches/dev/resistor_units.sp``; trim_coverage_mismatch,
+       trimmed_accuracy_mismatch
+   * - T7
+     - Trimmed accuracy was judged at the corners only, not over mismatch.
+     - moderate
+     - A row on the same 20 trim runs as trim_coverage_mismatch.
+     - ``trim`` (project row trimmed_accuracy_mismatch)
+   * - T8
+     - The search kick read 0.468 mV at fast_hot against 1 mV with no
+       known cause.
+     - minor
+     - None needed: the kick grows with the preamplifier's imbalance and
+       peaks at the MSB decision, which it cannot flip; at the last
+       decisions it is 0.1 mV (``doc/notes/search-kick.md``).
+     - ``search`` (project row search_kick) at the corners and the
+       crossings
+   * - T9
+     - Moving R1 into the ladder cell would leave the core unable to bias
+       alone, and its own configuration without a row.
+     - moderate
+     - R1 stays in the core as common-centroid rsil and rhigh arrays on the
+       east edge, the R2 base in the same orientation on the ladder's west
+       edge, so the two face each other.
+     - extracted trim rows; core_loop_gain_margin in
+       ``signoff/vref_core.toml``
+   * - T10
+     - Extracted netlists could double CI's transient time.
+     - moderate
+     - Few wide fingers; the coupling capacitance of the whole-circuit
+       netlists lumped to ground, after Magic's netlist with coupling made
+       the slow_cold search over five times slower
+       (``doc/notes/extracted-cost.md``).
+     - CI's time in the README's bench table
