@@ -20,7 +20,7 @@ RHIGH_CONTACTS_OHM = 89.0
 
 BASE_RSIL_UNITS = 34
 BASE_RHIGH_UNITS = 48
-TOP_RHIGH_UNITS = 1  # at least 1, it holds half tap 31 1/2
+TOP_RHIGH_UNITS = 1  # holds half tap 31 1/2; layout/vref_ladder.tcl draws exactly one
 
 # TREE SWITCHES
 SWITCH_W = 1.0  # um
@@ -35,6 +35,7 @@ def segment_length(k):
     """Body length of both units of segment k, on the 5 nm grid."""
     ohm = SEGMENT_UNIT_OHM * GROWTH ** k
     return round((ohm - RHIGH_CONTACTS_OHM) / RHIGH_OHM_PER_UM / 0.005) * 0.005
+
 
 OUTPUT = Path(__file__).with_name("vref_ladder.sp")
 LAYOUT_OUTPUT = Path(__file__).resolve().parents[1] / "layout/vref_ladder_sizes.tcl"
@@ -136,7 +137,7 @@ def write(path, text):
 
 
 def main():
-    assert TOP_RHIGH_UNITS >= 1
+    assert TOP_RHIGH_UNITS == 1, "layout/vref_ladder.tcl draws one top unit"
     sel = " ".join(f"SEL{i}" for i in range(LEVELS))
     selb = " ".join(f"SELB{i}" for i in range(LEVELS))
     lines = [

@@ -24,8 +24,8 @@ XMC1 AP VSS DP DP sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.
 XMC2 AN VSS DN DN sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; its VSG sets the pair drains, near 1 V at tt and low enough for the pair at fast_hot
 
 * PREAMPLIFIER LOADS
-XR1 AP VSS VSS rhigh w=1u l=100u b=0   ; 148 kOhm, 0.5 V drop and a gain of 10 at tt
-XR2 AN VSS VSS rhigh w=1u l=100u b=0   ; 148 kOhm, 0.5 V drop and a gain of 10 at tt
+XR1 AP VSS VSS rhigh w=1u l=70u b=0   ; 104 kOhm, 0.36 V drop and a gain of 7 at tt, low enough for the cascodes at ff with wcs resistors
+XR2 AN VSS VSS rhigh w=1u l=70u b=0   ; 104 kOhm, 0.36 V drop and a gain of 7 at tt, low enough for the cascodes at ff with wcs resistors
 
 * The MIM capacitors absorb the charge that the latch pair draws when its tail rises.
 * Without them the cascodes leave saturation and VREF is kicked by 8 to 10 mV.

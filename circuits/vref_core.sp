@@ -84,7 +84,7 @@ XM8 LBOT LBOT VSS VSS sg13_hv_nmos w=120u l=1.2u as=40.8p ad=40.8p ps=240.7u pd=
 
 * CASCODE BIAS
 XM9 NC PG VDD VDD sg13_hv_pmos w=15u l=4.7u as=5.1p ad=5.1p ps=30.68u pd=30.68u $ half of M1, feeds the cascode bias stack
-XMB3 NC NC X2 VSS sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ sets the M4C gate, M4 drain near NG
+XMB3 NC NC X2 VSS sg13_hv_nmos w=60u l=2u as=20.4p ad=20.4p ps=120.68u pd=120.68u $ sets the M4C gate, M4 drain near NG; wide, because its body effect left M9 short of headroom at ss with bcs resistors
 XMB2 X2 X2 X1 VSS sg13_hv_nmos w=20u l=3.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ stacks a VGS like M5
 XMB1 X1 X1 VSS VSS sg13_hv_nmos w=20u l=3.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ stacks a VGS like M7
 XMNB PCB X1 VSS VSS sg13_hv_nmos w=20u l=3.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ copies MB1 into the PMOS cascode bias

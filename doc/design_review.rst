@@ -179,11 +179,16 @@ Cases of the review of the first circuit
    * - T5
      - No bench showed the plan's 100 mV of saturation margin at 2.97 V.
        Once one did, the comparator's preamplifier pair had 46 mV at
-       fast_hot.
+       fast_hot, its cascodes 9 mV with ff transistors and wcs resistors,
+       and the core's M9 79 mV with ss transistors and bcs resistors.
      - moderate
      - Headroom bench over the core, its cascode bias and the preamplifier;
-       preamplifier cascodes of 6/2 um (``doc/notes/comparator-headroom.md``).
-     - ``headroom`` at 2.97 V at every corner (project row headroom)
+       preamplifier cascodes of 6/2 um and loads of 104 kOhm
+       (``doc/notes/comparator-headroom.md``); MB3 of 60 um, whose body
+       effect had lifted the cascode bias stack
+       (``doc/notes/bias-stack-headroom.md``).
+     - ``headroom`` at 2.97 V at every corner (project row headroom) and at
+       the crossings of ``doc/crossings.md``
    * - T6
      - The kit's resistor mismatch draws may be centred off nominal.
      - moderate
@@ -199,11 +204,12 @@ Cases of the review of the first circuit
      - ``trim`` (project row trimmed_accuracy_mismatch)
    * - T8
      - The search kick read 0.468 mV at fast_hot against 1 mV with no
-       known cause.
-     - minor
-     - None needed: the kick grows with the preamplifier's imbalance and
-       peaks at the MSB decision, which it cannot flip; at the last
-       decisions it is 0.1 mV (``doc/notes/search-kick.md``).
+       known cause, and 1.26 mV at a crossing once the preamplifier
+       cascodes were widened.
+     - moderate
+     - The kick grows with the preamplifier's imbalance and peaks at the
+       MSB decision, where the VREF-side input device nears triode. Lower
+       preamplifier loads keep it in saturation (``doc/notes/search-kick.md``).
      - ``search`` (project row search_kick) at the corners and the
        crossings
    * - T9

@@ -68,11 +68,11 @@ proc tie {x y w l nf k} {
     }
 }
 
-# Top gate contacts joined, and contact k tied to them for a diode
-proc gate_bar {x y w l nf {k -1}} {
+# Top gate contacts joined, and the contacts listed tied to them for a diode
+proc gate_bar {x y w l nf {contacts {}}} {
     set x1 [expr {[finger $x $l $nf 0] - $l / 2 + 0.06}]
     set x2 [expr {[finger $x $l $nf [expr {$nf - 1}]] + $l / 2 - 0.06}]
-    if {$k >= 0} {
+    foreach k $contacts {
         set cx [contact $x $l $nf $k]
         set x1 [expr {min($x1, $cx - 0.15)}]
         set x2 [expr {max($x2, $cx + 0.15)}]
@@ -139,7 +139,7 @@ set trunk_vdd 36.8
 set east_x 95.5
 
 set bias_y 16.74       ;# M4C, MB3, MB2, MB1, MNB
-set m4c_x 38.85
+set m4c_x 34.09        ;# under the trunks, so the row still ends short of M4
 set input_y 60.0       ;# M4, M5
 set input_x 63.45
 set m8_x 40.0
@@ -212,15 +212,18 @@ hwire m3 $lbot $m8_x $trunk_lbot
 via3 $trunk_lbot $lbot
 
 # BIAS STACK
-# One finger each. MB1 and MNB are the matched pair and sit side by side.
-set mb3_x [expr {$m4c_x + 2 * [ring 2.0 1]}]
-set mb2_x [expr {$mb3_x + [ring 2.0 1] + [ring 3.5 1]}]
+# One finger each but MB3, whose 60 um is three fingers of stack_w, so the row
+# keeps its height. MB1 and MNB are the matched pair and sit side by side.
+set mb3_nf 3
+set mb3_ring [ring 2.0 $mb3_nf]
+set mb3_x [expr {$m4c_x + [ring 2.0 1] + $mb3_ring}]
+set mb2_x [expr {$mb3_x + $mb3_ring + [ring 3.5 1]}]
 set mb1_x [expr {$mb2_x + 2 * [ring 3.5 1]}]
 set mnb_x [expr {$mb1_x + 2 * [ring 3.5 1]}]
-foreach {x l} [list $m4c_x 2.0 $mb3_x 2.0 $mb2_x 3.5 $mb1_x 3.5 $mnb_x 3.5] {
-    mos nmos $x $bias_y $stack_w $l 1
+foreach {x l nf} [list $m4c_x 2.0 1 $mb3_x 2.0 $mb3_nf $mb2_x 3.5 1 $mb1_x 3.5 1 $mnb_x 3.5 1] {
+    mos nmos $x $bias_y $stack_w $l $nf
 }
-gate_bar $mb3_x $bias_y $stack_w 2.0 1 0
+gate_bar $mb3_x $bias_y $stack_w 2.0 $mb3_nf {0 2}
 gate_bar $mb2_x $bias_y $stack_w 3.5 1 0
 gate_bar $mb1_x $bias_y $stack_w 3.5 1 0
 tie $mb1_x $bias_y $stack_w 3.5 1 1
@@ -236,8 +239,9 @@ via2 $mb1_x $gate
 via2 $mnb_x $gate
 
 set x2 [expr {$bias_y + 4}]
-hwire m3 $x2 [contact $mb3_x 2.0 1 1] [contact $mb2_x 3.5 1 0]
-drop $mb3_x 2.0 1 1 $x2
+hwire m3 $x2 [contact $mb3_x 2.0 $mb3_nf 1] [contact $mb2_x 3.5 1 0]
+drop $mb3_x 2.0 $mb3_nf 1 $x2
+drop $mb3_x 2.0 $mb3_nf 3 $x2
 drop $mb2_x 3.5 1 0 $x2
 hwire m3 $x2 [contact $mb2_x 3.5 1 1] [contact $mb1_x 3.5 1 0]
 drop $mb2_x 3.5 1 1 $x2

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Runs each block's shortest bench at the crossings and writes doc/crossings.md."""
 
+import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
@@ -39,6 +41,30 @@ CORNERS = {
 }
 
 
+def restricted_rows():
+    """Rows that the configurations judge at named corners only, with those corners."""
+    rows = {}
+    for path in ("signoff/vref.limits.toml", "signoff/vref.toml", CONFIG):
+        for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
+            if "corners" in row:
+                rows[row["name"]] = row["corners"]
+    return rows
+
+
+def annotate(lines, restricted):
+    """Mark the rows that a crossing does not judge; return the lines and the misses."""
+    marked, misses = [], 0
+    for line in lines:
+        match = re.match(r"row (\w+), ", line)
+        if match and match.group(1) in restricted:
+            corners = ", ".join(restricted[match.group(1)])
+            line += f" (judged at {corners} only, printed for the record)"
+        elif " missed " in line or "not measured" in line or line.startswith("signoff sim exited"):
+            misses += 1
+        marked.append(line)
+    return marked, misses
+
+
 def run(bench, corner):
     out = OUT / f"{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
@@ -60,7 +86,9 @@ def main():
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(lambda case: run(*case), cases))
 
-    failed = [r for r in results if r[2] != 0 or any(" missed " in l or "not measured" in l for l in r[3])]
+    restricted = restricted_rows()
+    results = [(bench, corner, code, *annotate(lines, restricted)) for bench, corner, code, lines in results]
+    failed = [r for r in results if r[2] != 0 or r[4]]
     text = [
         "# Crossings",
         "",
@@ -74,7 +102,7 @@ def main():
     text += [f"| {name} | {conditions} |" for name, conditions in CORNERS.items()]
     text += ["", f"{len(results)} runs, {len(failed)} with a missed row or a failure.", ""]
     text += ["| bench | corner | printed |", "|---|---|---|"]
-    for bench, corner, code, lines in results:
+    for bench, corner, code, lines, _ in results:
         text.append(f"| {bench} | {corner} | {cell('<br>'.join(lines))} |")
     (ROOT / "doc/crossings.md").write_text("\n".join(text) + "\n")
     print(f"{len(results)} runs, {len(failed)} with a missed row or a failure; doc/crossings.md written")

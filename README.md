@@ -65,15 +65,19 @@ The verdict of that run is SIGNOFF OPEN: every failed item stands in `signoff/pe
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Verilator, GNU make, a C++ compiler and Python 3, and `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/vref.toml` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog, Magic, Netgen, KLayout, GNU make, a C++ compiler, Python 3 with the klayout module, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make trim` | main job: builds the trim logic for co-simulation and runs the whole-circuit trim at typical, one run without mismatch samples (`signoff sim signoff/vref.toml search --corner tt --samples 0`) |
-| `make test` | test command: unit tests of the trim bench's measurement code, `signoff run signoff/vref.toml` whole, and the pending list; ends with `N passed, N failed` |
+| `make trim` | main job: builds the trim logic for co-simulation, draws and extracts the core and the ladder, and runs the whole-circuit trim at typical, one run without mismatch samples (`signoff sim signoff/vref.toml search --corner tt --samples 0`) |
+| `make test` | test command: unit tests of the project's own measurement code, `signoff run` whole on each configuration in `signoff/` (`vref.toml`, `vref_core.toml`, `vref_ladder.toml`), and the pending list; ends with `N passed, N failed` |
+| `make layout` | the GDS of the drawn blocks under `build/layout/` |
+| `make extracted` | signoff's extraction of each drawn block, and the same netlist with its coupling capacitance lumped to ground, which `signoff/vref.toml` simulates |
+| `make layout-png` | the layout pictures in `doc/img/` |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.md` (about 13 minutes on 8 cores) |
 | `make blocks` | the block benches of the first cut at tt |
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing (the klayout Python module among it) and calls `make test`.
 
 ## Design
 
@@ -83,20 +87,31 @@ The core holds a cascoded hv PMOS mirror (M1 to M3) over three branches. In bran
 
 The output branch sends a copy of I through the R2 ladder into the diode M8, so a tap k gives
 
-    VREF(k) = VGS(M8) + (Rbase / R1) * n * VT * ln(24) + k * Vstep
+    VREF(k) = VGS(M8) + (Rbase + Rseg(0) + ... + Rseg(k-1)) / R1 * n * VT * ln(24)
 
-R1 and the R2 base are both 60% rsil and 40% rhigh (14 and 21 units in R1, 32 and 48 in the base), so their ratio has no first-order TC. Each trim step is two rhigh units, which makes the step I * Rseg nearly flat over temperature, and the tap between the two units is a half-step tap that only the search uses.
+R1 and the R2 base are both about 61% rsil and 39% rhigh by resistance (14 rsil and 21 rhigh units in R1, 34 and 48 in the base, all of one rsil and one rhigh size), so their ratio has no first-order TC. Each trim segment is two equal rhigh units with a half-step tap between them that only the search uses. A segment of rhigh alone makes the step I * Rseg nearly flat over temperature. The segments are shorter than the base's rhigh unit and grow by 0.44% a code (unit lengths 0.610 to 0.715 um), so every step is the same share of VREF and the largest step stays at or under 0.6% with rsil and rhigh at opposite sheet limits (`doc/notes/resistor-split.md`).
 
 | block | file | ports | what it does |
 |---|---|---|---|
-| core | `circuits/vref_core.sp` | VDD VSS PG NG LTOP LBOT | mirror, M4C/M4/M5, M6 (24 units), M7, R1, M8; loop-gain probe `Vloop` at the M4 gate |
+| core | `circuits/vref_core.sp` | VDD VSS PG NG G4 LTOP LBOT | mirror, M4C/M4/M5, M6 (24 units), M7, R1, M8; the M4 gate has its own port G4, joined to NG in `vref_top` and opened by the `loop` bench |
 | start-up | `circuits/vref_startup.sp` | VDD VDDL VSS PG NG POR READY | senses NG low, pulls PG down until the core runs, POR at 3.3 V, READY at 1.2 V |
-| ladder | `circuits/vref_ladder.sp` | LTOP LBOT VREF SEL[5:0] SELB[5:0] VSS | R2 base, 31 two-unit rhigh steps, 6-level tree of 126 hv NMOS switches into VREF |
+| ladder | `circuits/vref_ladder.sp` | LTOP LBOT VREF SEL[5:0] SELB[5:0] VSS | R2 base, 31 two-unit rhigh segments of graded length, 6-level tree of 126 hv NMOS switches into VREF |
 | level shifter | `circuits/vref_level_shifter.sp` | VDD VDDL VSS SET CLR PRE Q QB | cross-coupled hv latch, lv set/clear pull-downs under hv cascodes gated by VDDL, preset by PRE |
 | comparator | `circuits/vref_comparator.sp` | VDD VDDL VSS PG INP INN CLK EN OUT | PMOS-input hv preamplifier biased from PG, StrongARM latch, SR latch, 1.2 V output |
 | top | `circuits/vref_top.sp` | VDD VDDL VSS VREF VTEST SET[5:0] CLR[5:0] CKSET CKCLR ENSET ENCLR CMP READY | the blocks with eight level shifters; included by the benches |
 
 The ladder tap index is 2 x code + half. Six level shifters carry it, a seventh the comparator clock and an eighth the comparator enable. POR presets them to tap 32 (code 16), clock low and enable low, so VREF sits at its untrimmed mid value before the 1.2 V rail exists.
+
+### Layout
+
+The core and the ladder are drawn by Magic Tcl scripts (`layout/vref_core.tcl`, `layout/vref_ladder.tcl`) that place the kit's device generators and draw their own wires; `make layout` writes their GDS under `build/layout/`, and `layout/resistor_layers.py` adds the rhigh marker layers (nSD, EXTBlock) that Magic leaves out. The other blocks are schematic.
+
+| cell | size | matching |
+|---|---|---|
+| `vref_core` | 96.1 x 329.1 um | M6 (24 units) and M7 in a 5 x 5 common-centroid array inside a ring of dummies, M7 in the centre; M4 and M5 as M4 M5 M5 M4; M1 to M3 interdigitated with dummies at the ends; each PMOS cascode in its own well; R1's rsil and rhigh units as arrays with end dummies along the east edge |
+| `vref_ladder` | 209.5 x 223.4 um | the R2 base's rsil and rhigh units as arrays with end dummies along the west edge, in the orientation of R1, so the two face each other; trim units 2k and 2k+1 in mirrored slots of one row, so every step has its centroid at the row's middle; the tap tree beside the row |
+
+Units run north-south in both cells. Every N+ area outside a well has a substrate tie within 20 um, and every port is labelled on metal. The 120 um devices are drawn as two fingers, because each finger is a device in the extracted netlist of the long transients (`doc/notes/extracted-cost.md`). Pictures: `doc/img/vref_core.png`, `doc/img/vref_ladder.png` (`make layout-png`).
 
 ### Trim logic
 

@@ -12,4 +12,13 @@ Fix: cascodes of 6/2 um. Their VSG drops, so the pair drains move down, and thei
 | 12/1 um | over 121 mV | -3 mV (cascode) |
 | 24/2 um | over 121 mV | 8 mV (cascode) |
 
-"Over" means the least margin of the whole bench belongs to a core device at that value. The whole-circuit search still lands within 0.24% at the three corners with the 6/2 um cascodes (extracted core and ladder). The kick on VREF at the fast_hot MSB decision rose from 0.38 to 0.56 mV (`doc/notes/search-kick.md`).
+"Over" means the least margin of the whole bench belongs to a core device at that value. The whole-circuit search still landed within 0.24% at the three corners with the 6/2 um cascodes (extracted core and ladder), but the kick on VREF at the fast_hot MSB decision rose from 0.38 to 0.56 mV.
+
+The crossings then showed the other side of the same budget. With ff transistors at 125 C and wcs resistors, the 148 kOhm loads put the preamplifier outputs so high that the 6/2 um cascodes kept only 9 mV, and the search kick reached 1.26 mV against the 1 mV row. The loads are now 104 kOhm (rhigh, 70 um), which lowers the outputs by about 0.15 V at tt and the preamplifier gain from 10 to 7. The latch pair's 1.1 mV sigma is then 0.16 mV at the input, beside the input pair's 0.6 mV.
+
+| loads | ff, 125 C, wcs resistors: least preamplifier margin | search kick there | search kick at fast_hot |
+|---|---|---|---|
+| 148 kOhm | 9 mV (cascode) | 1.26 mV | 0.56 mV |
+| 104 kOhm | 168 mV (cascode) | 0.47 mV | 0.06 mV |
+
+Runs: `signoff sim` of `headroom` and `search` with `benches/dev/crossings.toml` and the comparator variant, extracted core and ladder.

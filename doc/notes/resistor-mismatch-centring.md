@@ -17,3 +17,4 @@ What it does to the mismatch rows:
 - R1 and the R2 base are built from the same two units in nearly the same proportion, so their ratio, and with it the untrimmed VREF and its TC, carries no bias. The spread of trim_coverage_mismatch (5.40 to 6.40% at tt) is the honest spread.
 - In every sample the rhigh units read about 4 to 6% high against the rsil units, as if the sheets were split by that much. The step (rhigh segments over an R1 that is 40% rhigh) comes out about 2 to 3% larger than nominal, and the span with it. This slightly favours trim_coverage_mismatch and slightly penalises a step row, but no step row is judged over mismatch, and the step limit keeps 6% of margin at the split corners.
 - The segment units are shorter than the R1 units, so their offset differs by about 0.3 sigma of a unit. That shifts the step by under 1% and has no effect on monotonicity, which holds by construction.
+- The segments now grow from 0.610 to 0.715 um (`doc/notes/resistor-split.md`, attempt 2), so their own offsets differ by a few tenths of a sigma from code 0 to code 31: a step error of well under 1% of a step. The units that must match, those of R1 and the R2 base, are still of one rsil and one rhigh size.
