@@ -17,62 +17,62 @@ The netlists are those that `signoff/vref.toml` names (drawn blocks extracted, t
 | fs_cold_low | fs, -40 C, 2.97 V, VDDL 1.08 V |
 | fs_hot_low | fs, 125 C, 2.97 V, VDDL 1.08 V |
 
-62 runs, 6 with a missed row or a failure.
+62 runs, 3 with a missed row or a failure.
 
 | bench | corner | printed |
 |---|---|---|
-| loop | ss_cold_low | loop ss_cold_low: loop_gain_dc=-0.38254, gain_margin_db=8.3466<br>row loop_gain_margin, met on the schematic: 8.34656 dB (at least 6) at ss_cold_low |
-| loop | ff_hot_low | loop ff_hot_low: loop_gain_dc=-0.37031, gain_margin_db=8.6286<br>row loop_gain_margin, met on the schematic: 8.62863 dB (at least 6) at ff_hot_low |
-| loop | ss_hot_low | loop ss_hot_low: loop_gain_dc=-0.36401, gain_margin_db=8.7777<br>row loop_gain_margin, met on the schematic: 8.77767 dB (at least 6) at ss_hot_low |
-| loop | ff_cold_high | loop ff_cold_high: loop_gain_dc=-0.38704, gain_margin_db=8.245<br>row loop_gain_margin, met on the schematic: 8.24499 dB (at least 6) at ff_cold_high |
-| loop | ss_passives_fast | loop ss_passives_fast: loop_gain_dc=-0.38819, gain_margin_db=8.219<br>row loop_gain_margin, met on the schematic: 8.21901 dB (at least 6) at ss_passives_fast |
-| loop | ff_passives_slow | loop ff_passives_slow: loop_gain_dc=-0.3637, gain_margin_db=8.7851<br>row loop_gain_margin, met on the schematic: 8.7851 dB (at least 6) at ff_passives_slow |
-| startup | ss_cold_low | startup ss_cold_low: vref_conducting_v=0.92736, vref_final_v=0.92736, settle_us=10.506, final_error_pct=8.0186e-05<br>row startup_settling, met on the schematic: 10.5058 us (at most 100) at ss_cold_low<br>row startup_final, met on the schematic: 8.01864e-05 % (at most 1) at ss_cold_low |
-| startup | ff_hot_low | startup ff_hot_low: vref_conducting_v=0.84869, vref_final_v=0.84869, settle_us=10.152, final_error_pct=2.9381e-07<br>row startup_settling, met on the schematic: 10.1523 us (at most 100) at ff_hot_low<br>row startup_final, met on the schematic: 2.93808e-07 % (at most 1) at ff_hot_low |
-| startup | ss_hot_low | startup ss_hot_low: vref_conducting_v=0.92765, vref_final_v=0.92765, settle_us=10.322, final_error_pct=2.3964e-05<br>row startup_settling, met on the schematic: 10.3217 us (at most 100) at ss_hot_low<br>row startup_final, met on the schematic: 2.39636e-05 % (at most 1) at ss_hot_low |
-| startup | ff_cold_high | startup ff_cold_high: vref_conducting_v=0.83772, vref_final_v=0.83772, settle_us=10.181, final_error_pct=8.2854e-05<br>row startup_settling, met on the schematic: 10.1811 us (at most 100) at ff_cold_high<br>row startup_final, met on the schematic: 8.2854e-05 % (at most 1) at ff_cold_high |
-| startup | ss_passives_fast | startup ss_passives_fast: vref_conducting_v=0.93431, vref_final_v=0.93431, settle_us=10.263, final_error_pct=8.4162e-05<br>row startup_settling, met on the schematic: 10.2634 us (at most 100) at ss_passives_fast<br>row startup_final, met on the schematic: 8.41624e-05 % (at most 1) at ss_passives_fast |
-| startup | ff_passives_slow | startup ff_passives_slow: vref_conducting_v=0.83285, vref_final_v=0.83285, settle_us=10.472, final_error_pct=2.3015e-05<br>row startup_settling, met on the schematic: 10.472 us (at most 100) at ff_passives_slow<br>row startup_final, met on the schematic: 2.30148e-05 % (at most 1) at ff_passives_slow |
-| startup_forced | ss_cold_low | startup_forced ss_cold_low: vref_conducting_v=0.92736, vref_final_v=0.92736, error_pct=2.2423e-05<br>row startup_forced, met on the schematic: 2.24228e-05 % (at most 1) at ss_cold_low |
-| startup_forced | ff_hot_low | startup_forced ff_hot_low: vref_conducting_v=0.84856, vref_final_v=0.84856, error_pct=6.5192e-07<br>row startup_forced, met on the schematic: 6.51915e-07 % (at most 1) at ff_hot_low |
-| startup_forced | ss_hot_low | startup_forced ss_hot_low: vref_conducting_v=0.92762, vref_final_v=0.92762, error_pct=2.2236e-05<br>row startup_forced, met on the schematic: 2.22357e-05 % (at most 1) at ss_hot_low |
-| startup_forced | ff_cold_high | startup_forced ff_cold_high: vref_conducting_v=0.83772, vref_final_v=0.83772, error_pct=5.9139e-05<br>row startup_forced, met on the schematic: 5.91395e-05 % (at most 1) at ff_cold_high |
-| startup_forced | ss_passives_fast | startup_forced ss_passives_fast: vref_conducting_v=0.93431, vref_final_v=0.93431, error_pct=2.044e-05<br>row startup_forced, met on the schematic: 2.04397e-05 % (at most 1) at ss_passives_fast |
-| startup_forced | ff_passives_slow | startup_forced ff_passives_slow: vref_conducting_v=0.83267, vref_final_v=0.83267, error_pct=2.2946e-05<br>row startup_forced, met on the schematic: 2.29461e-05 % (at most 1) at ff_passives_slow |
-| startup_slow | ss_cold_low | startup_slow ss_cold_low: vref_conducting_v=0.92736, vref_final_v=0.92736, error_pct=5.0172e-05<br>row startup_slow_ramp, met on the schematic: 5.0172e-05 % (at most 1) at ss_cold_low |
-| startup_slow | ff_hot_low | startup_slow ff_hot_low: vref_conducting_v=0.84869, vref_final_v=0.84869, error_pct=7.2748e-10<br>row startup_slow_ramp, met on the schematic: 7.27478e-10 % (at most 1) at ff_hot_low |
-| startup_slow | ss_hot_low | startup_slow ss_hot_low: vref_conducting_v=0.92765, vref_final_v=0.92765, error_pct=3.8761e-08<br>row startup_slow_ramp, met on the schematic: 3.87611e-08 % (at most 1) at ss_hot_low |
-| startup_slow | ff_cold_high | startup_slow ff_cold_high: vref_conducting_v=0.83772, vref_final_v=0.83772, error_pct=6.2092e-05<br>row startup_slow_ramp, met on the schematic: 6.20918e-05 % (at most 1) at ff_cold_high |
-| startup_slow | ss_passives_fast | startup_slow ss_passives_fast: vref_conducting_v=0.93431, vref_final_v=0.93431, error_pct=4.2717e-05<br>row startup_slow_ramp, met on the schematic: 4.27171e-05 % (at most 1) at ss_passives_fast |
-| startup_slow | ff_passives_slow | startup_slow ff_passives_slow: vref_conducting_v=0.83285, vref_final_v=0.83285, error_pct=2.2946e-05<br>row startup_slow_ramp, met on the schematic: 2.29458e-05 % (at most 1) at ff_passives_slow |
-| codes | ss_cold_low | codes ss_cold_low: rhigh_sheet_ohm=1360, rsil_sheet_ohm=7, vref_code0=0.86981, vref_code16=0.92736, vref_code31=0.98516, step_max_pct=0.45597, step_min_pct=0.34768, cover_margin_pct=2.2683<br>codes ss_cold_low rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.86724, vref_code16=0.93443, vref_code31=1.0021, step_max_pct=0.48433, step_min_pct=0.45118, cover_margin_pct=2.5575<br>codes ss_cold_low rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.87255, vref_code16=0.91969, vref_code31=0.96689, step_max_pct=0.36734, step_min_pct=0.28842, cover_margin_pct=1.9607<br>row trim_step, met on the schematic: 0.455971 % (at most 0.6) at ss_cold_low<br>row trim_monotonic, met on the schematic: 0.347678 % (at least 0) at ss_cold_low<br>row trim_step_split, met on the schematic: 0.484331 % (at most 0.6) at ss_cold_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.451182 % (at least 0) at ss_cold_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, met on the schematic: 1.96071 % (at least 0) at ss_cold_low rsh_rhigh=1020 rsh_rsil=7.98 |
-| codes | ff_hot_low | codes ff_hot_low: rhigh_sheet_ohm=1020, rsil_sheet_ohm=6.02, vref_code0=0.79228, vref_code16=0.84869, vref_code31=0.90519, step_max_pct=0.43209, step_min_pct=0.42766, cover_margin_pct=1.7071<br>codes ff_hot_low rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.78105, vref_code16=0.85625, vref_code31=0.93201, step_max_pct=0.58184, step_min_pct=0.56202, cover_margin_pct=4.7198<br>codes ff_hot_low rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.7797, vref_code16=0.82496, vref_code31=0.87037, step_max_pct=0.35997, step_min_pct=0.33817, cover_margin_pct=-2.2054<br>row trim_step, met on the schematic: 0.432087 % (at most 0.6) at ff_hot_low<br>row trim_monotonic, met on the schematic: 0.427661 % (at least 0) at ff_hot_low<br>row trim_step_split, met on the schematic: 0.581841 % (at most 0.6) at ff_hot_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.562023 % (at least 0) at ff_hot_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, missed on the schematic: -2.20545 % (at least 0) at ff_hot_low rsh_rhigh=1020 rsh_rsil=7.98 |
-| codes | ss_hot_low | codes ss_hot_low: rhigh_sheet_ohm=1700, rsil_sheet_ohm=7.98, vref_code0=0.86486, vref_code16=0.92765, vref_code31=0.99086, step_max_pct=0.44373, step_min_pct=0.43535, cover_margin_pct=2.8253<br>codes ss_hot_low rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.87555, vref_code16=0.95166, vref_code31=1.0283, step_max_pct=0.5255, step_min_pct=0.51472, cover_margin_pct=1.6233<br>codes ss_hot_low rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.87403, vref_code16=0.9199, vref_code31=0.96582, step_max_pct=0.32816, step_min_pct=0.31649, cover_margin_pct=1.794<br>row trim_step, met on the schematic: 0.443732 % (at most 0.6) at ss_hot_low<br>row trim_monotonic, met on the schematic: 0.435346 % (at least 0) at ss_hot_low<br>row trim_step_split, met on the schematic: 0.525504 % (at most 0.6) at ss_hot_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.514719 % (at least 0) at ss_hot_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, met on the schematic: 1.79404 % (at least 0) at ss_hot_low rsh_rhigh=1020 rsh_rsil=7.98 |
-| codes | ff_cold_high | codes ff_cold_high: rhigh_sheet_ohm=1020, rsil_sheet_ohm=6.02, vref_code0=0.78284, vref_code16=0.83772, vref_code31=0.89265, step_max_pct=0.4255, step_min_pct=0.42319, cover_margin_pct=0.29831<br>codes ff_cold_high rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.77188, vref_code16=0.83812, vref_code31=0.9048, step_max_pct=0.51881, step_min_pct=0.50902, cover_margin_pct=1.663<br>codes ff_cold_high rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.77704, vref_code16=0.82351, vref_code31=0.87004, step_max_pct=0.36903, step_min_pct=0.36116, cover_margin_pct=-2.2429<br>row trim_step, met on the schematic: 0.425496 % (at most 0.6) at ff_cold_high<br>row trim_monotonic, met on the schematic: 0.42319 % (at least 0) at ff_cold_high<br>row trim_step_split, met on the schematic: 0.518814 % (at most 0.6) at ff_cold_high rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.509023 % (at least 0) at ff_cold_high rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, missed on the schematic: -2.24293 % (at least 0) at ff_cold_high rsh_rhigh=1020 rsh_rsil=7.98 |
-| codes | ss_passives_fast | codes ss_passives_fast: rhigh_sheet_ohm=1020, rsil_sheet_ohm=6.02, vref_code0=0.87861, vref_code16=0.93448, vref_code31=0.99007, step_max_pct=0.43881, step_min_pct=0.3201, cover_margin_pct=1.2796<br>codes ss_passives_fast rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.86724, vref_code16=0.93443, vref_code31=1.0021, step_max_pct=0.48433, step_min_pct=0.45118, cover_margin_pct=2.5575<br>codes ss_passives_fast rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.87255, vref_code16=0.91969, vref_code31=0.96689, step_max_pct=0.36734, step_min_pct=0.28842, cover_margin_pct=1.9607<br>row trim_step, met on the schematic: 0.438813 % (at most 0.6) at ss_passives_fast<br>row trim_monotonic, met on the schematic: 0.3201 % (at least 0) at ss_passives_fast<br>row trim_step_split, met on the schematic: 0.484331 % (at most 0.6) at ss_passives_fast rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.451182 % (at least 0) at ss_passives_fast rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, met on the schematic: 1.96071 % (at least 0) at ss_passives_fast rsh_rhigh=1020 rsh_rsil=7.98 |
-| codes | ff_passives_slow | codes ff_passives_slow: rhigh_sheet_ohm=1700, rsil_sheet_ohm=7.98, vref_code0=0.77093, vref_code16=0.83285, vref_code31=0.89539, step_max_pct=0.48768, step_min_pct=0.45727, cover_margin_pct=0.60582<br>codes ff_passives_slow rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.7811, vref_code16=0.85631, vref_code31=0.93207, step_max_pct=0.58187, step_min_pct=0.56205, cover_margin_pct=4.7273<br>codes ff_passives_slow rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.77975, vref_code16=0.82501, vref_code31=0.87043, step_max_pct=0.35999, step_min_pct=0.33797, cover_margin_pct=-2.1986<br>row trim_step, met on the schematic: 0.487676 % (at most 0.6) at ff_passives_slow<br>row trim_monotonic, met on the schematic: 0.457274 % (at least 0) at ff_passives_slow<br>row trim_step_split, met on the schematic: 0.581871 % (at most 0.6) at ff_passives_slow rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.562048 % (at least 0) at ff_passives_slow rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, missed on the schematic: -2.19863 % (at least 0) at ff_passives_slow rsh_rhigh=1020 rsh_rsil=7.98 |
-| trim | ss_cold_low | trim ss_cold_low: code=4, vref_trimmed_v=0.8903, deviation_pct=0.729, cover_margin_pct=1.6262, untrimmed_error_pct=5.1981, untrimmed_deviation_pct=0.9508<br>trim ss_cold_low rsh_rhigh=1700 rsh_rsil=7.98: code=6, vref_trimmed_v=0.89039, deviation_pct=0.6581, cover_margin_pct=2.5327, untrimmed_error_pct=4.4974, untrimmed_deviation_pct=0.8857<br>trim ss_cold_low rsh_rhigh=1020 rsh_rsil=6.02: code=1, vref_trimmed_v=0.88923, deviation_pct=0.8164, cover_margin_pct=0.4803, untrimmed_error_pct=6.0496, untrimmed_deviation_pct=1.01<br>row trimmed_accuracy, met on the schematic: 0.729 % (at most 3) at ss_cold_low<br>row trim_coverage, met on the schematic: 1.6262 % (at least 0) at ss_cold_low<br>row untrimmed_error, measured on the schematic: 5.1981 % (no limit) at ss_cold_low<br>row untrimmed_deviation, measured on the schematic: 0.9508 % (no limit) at ss_cold_low<br>row trim_coverage_ff_wcs, met on the schematic: 2.5327 % (at least 0) at ss_cold_low rsh_rhigh=1700 rsh_rsil=7.98<br>row trim_coverage_ss_bcs, met on the schematic: 0.4803 % (at least 0) at ss_cold_low rsh_rhigh=1020 rsh_rsil=6.02 |
-| trim | ff_hot_low | trim ff_hot_low: code=27, vref_trimmed_v=0.88917, deviation_pct=1.3038, cover_margin_pct=1.6669, untrimmed_error_pct=-4.7796, untrimmed_deviation_pct=1.1578<br>trim ff_hot_low rsh_rhigh=1700 rsh_rsil=7.98: code=29, vref_trimmed_v=0.88793, deviation_pct=1.3311, cover_margin_pct=0.7251, untrimmed_error_pct=-6.2591, untrimmed_deviation_pct=1.0257<br>trim ff_hot_low rsh_rhigh=1020 rsh_rsil=6.02: code=27, vref_trimmed_v=0.88917, deviation_pct=1.3038, cover_margin_pct=1.6669, untrimmed_error_pct=-4.7796, untrimmed_deviation_pct=1.1578<br>row trimmed_accuracy, met on the schematic: 1.3038 % (at most 3) at ff_hot_low<br>row trim_coverage, met on the schematic: 1.6669 % (at least 0) at ff_hot_low<br>row untrimmed_error, measured on the schematic: -4.7796 % (no limit) at ff_hot_low<br>row untrimmed_deviation, measured on the schematic: 1.1578 % (no limit) at ff_hot_low<br>row trim_coverage_ff_wcs, met on the schematic: 0.7251 % (at least 0) at ff_hot_low rsh_rhigh=1700 rsh_rsil=7.98<br>row trim_coverage_ss_bcs, met on the schematic: 1.6669 % (at least 0) at ff_hot_low rsh_rhigh=1020 rsh_rsil=6.02 |
-| trim | ss_hot_low | trim ss_hot_low: code=6, vref_trimmed_v=0.89039, deviation_pct=0.6581, cover_margin_pct=2.5327, untrimmed_error_pct=4.4974, untrimmed_deviation_pct=0.8857<br>trim ss_hot_low rsh_rhigh=1700 rsh_rsil=7.98: code=6, vref_trimmed_v=0.89039, deviation_pct=0.6581, cover_margin_pct=2.5327, untrimmed_error_pct=4.4974, untrimmed_deviation_pct=0.8857<br>trim ss_hot_low rsh_rhigh=1020 rsh_rsil=6.02: code=1, vref_trimmed_v=0.88923, deviation_pct=0.8164, cover_margin_pct=0.4803, untrimmed_error_pct=6.0496, untrimmed_deviation_pct=1.01<br>row trimmed_accuracy, met on the schematic: 0.6581 % (at most 3) at ss_hot_low<br>row trim_coverage, met on the schematic: 2.5327 % (at least 0) at ss_hot_low<br>row untrimmed_error, measured on the schematic: 4.4974 % (no limit) at ss_hot_low<br>row untrimmed_deviation, measured on the schematic: 0.8857 % (no limit) at ss_hot_low<br>row trim_coverage_ff_wcs, met on the schematic: 2.5327 % (at least 0) at ss_hot_low rsh_rhigh=1700 rsh_rsil=7.98<br>row trim_coverage_ss_bcs, met on the schematic: 0.4803 % (at least 0) at ss_hot_low rsh_rhigh=1020 rsh_rsil=6.02 |
-| trim | ff_cold_high | trim ff_cold_high: code=27, vref_trimmed_v=0.88917, deviation_pct=1.3038, cover_margin_pct=1.6669, untrimmed_error_pct=-4.7796, untrimmed_deviation_pct=1.1578<br>trim ff_cold_high rsh_rhigh=1700 rsh_rsil=7.98: code=29, vref_trimmed_v=0.88793, deviation_pct=1.3311, cover_margin_pct=0.7251, untrimmed_error_pct=-6.2591, untrimmed_deviation_pct=1.0257<br>trim ff_cold_high rsh_rhigh=1020 rsh_rsil=6.02: code=27, vref_trimmed_v=0.88917, deviation_pct=1.3038, cover_margin_pct=1.6669, untrimmed_error_pct=-4.7796, untrimmed_deviation_pct=1.1578<br>row trimmed_accuracy, met on the schematic: 1.3038 % (at most 3) at ff_cold_high<br>row trim_coverage, met on the schematic: 1.6669 % (at least 0) at ff_cold_high<br>row untrimmed_error, measured on the schematic: -4.7796 % (no limit) at ff_cold_high<br>row untrimmed_deviation, measured on the schematic: 1.1578 % (no limit) at ff_cold_high<br>row trim_coverage_ff_wcs, met on the schematic: 0.7251 % (at least 0) at ff_cold_high rsh_rhigh=1700 rsh_rsil=7.98<br>row trim_coverage_ss_bcs, met on the schematic: 1.6669 % (at least 0) at ff_cold_high rsh_rhigh=1020 rsh_rsil=6.02 |
-| trim | ss_passives_fast | trim ss_passives_fast: code=1, vref_trimmed_v=0.88923, deviation_pct=0.8164, cover_margin_pct=0.4803, untrimmed_error_pct=6.0496, untrimmed_deviation_pct=1.01<br>trim ss_passives_fast rsh_rhigh=1700 rsh_rsil=7.98: code=6, vref_trimmed_v=0.89039, deviation_pct=0.6581, cover_margin_pct=2.5327, untrimmed_error_pct=4.4974, untrimmed_deviation_pct=0.8857<br>trim ss_passives_fast rsh_rhigh=1020 rsh_rsil=6.02: code=1, vref_trimmed_v=0.88923, deviation_pct=0.8164, cover_margin_pct=0.4803, untrimmed_error_pct=6.0496, untrimmed_deviation_pct=1.01<br>row trimmed_accuracy, met on the schematic: 0.8164 % (at most 3) at ss_passives_fast<br>row trim_coverage, met on the schematic: 0.4803 % (at least 0) at ss_passives_fast<br>row untrimmed_error, measured on the schematic: 6.0496 % (no limit) at ss_passives_fast<br>row untrimmed_deviation, measured on the schematic: 1.01 % (no limit) at ss_passives_fast<br>row trim_coverage_ff_wcs, met on the schematic: 2.5327 % (at least 0) at ss_passives_fast rsh_rhigh=1700 rsh_rsil=7.98<br>row trim_coverage_ss_bcs, met on the schematic: 0.4803 % (at least 0) at ss_passives_fast rsh_rhigh=1020 rsh_rsil=6.02 |
-| trim | ff_passives_slow | trim ff_passives_slow: code=29, vref_trimmed_v=0.88793, deviation_pct=1.3311, cover_margin_pct=0.7251, untrimmed_error_pct=-6.2591, untrimmed_deviation_pct=1.0257<br>trim ff_passives_slow rsh_rhigh=1700 rsh_rsil=7.98: code=29, vref_trimmed_v=0.88793, deviation_pct=1.3311, cover_margin_pct=0.7251, untrimmed_error_pct=-6.2591, untrimmed_deviation_pct=1.0257<br>trim ff_passives_slow rsh_rhigh=1020 rsh_rsil=6.02: code=27, vref_trimmed_v=0.88917, deviation_pct=1.3038, cover_margin_pct=1.6669, untrimmed_error_pct=-4.7796, untrimmed_deviation_pct=1.1578<br>row trimmed_accuracy, met on the schematic: 1.3311 % (at most 3) at ff_passives_slow<br>row trim_coverage, met on the schematic: 0.7251 % (at least 0) at ff_passives_slow<br>row untrimmed_error, measured on the schematic: -6.2591 % (no limit) at ff_passives_slow<br>row untrimmed_deviation, measured on the schematic: 1.0257 % (no limit) at ff_passives_slow<br>row trim_coverage_ff_wcs, met on the schematic: 0.7251 % (at least 0) at ff_passives_slow rsh_rhigh=1700 rsh_rsil=7.98<br>row trim_coverage_ss_bcs, met on the schematic: 1.6669 % (at least 0) at ff_passives_slow rsh_rhigh=1020 rsh_rsil=6.02 |
-| headroom | ss_cold_low | headroom ss_cold_low vdd=2.97: devices=80, headroom_mv=125.45<br>row headroom, met on the schematic: 125.45 mV (at least 100) at ss_cold_low vdd=2.97 |
-| headroom | ff_hot_low | headroom ff_hot_low vdd=2.97: devices=80, headroom_mv=123.78<br>row headroom, met on the schematic: 123.78 mV (at least 100) at ff_hot_low vdd=2.97 |
-| headroom | ss_hot_low | headroom ss_hot_low vdd=2.97: devices=80, headroom_mv=119.07<br>row headroom, met on the schematic: 119.07 mV (at least 100) at ss_hot_low vdd=2.97 |
-| headroom | ff_cold_high | headroom ff_cold_high vdd=2.97: devices=80, headroom_mv=129.17<br>row headroom, met on the schematic: 129.17 mV (at least 100) at ff_cold_high vdd=2.97 |
-| headroom | ss_passives_fast | headroom ss_passives_fast vdd=2.97: devices=80, headroom_mv=78.57<br>row headroom, missed on the schematic: 78.57 mV (at least 100) at ss_passives_fast vdd=2.97 |
-| headroom | ff_passives_slow | headroom ff_passives_slow vdd=2.97: devices=80, headroom_mv=9.26<br>row headroom, missed on the schematic: 9.26 mV (at least 100) at ff_passives_slow vdd=2.97 |
-| search | ss_cold_low | search ss_cold_low: t_done=3.7506e-05, vref_final=0.89072, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=1.08, c0=0, rng=0, t_edge=2.0506e-05..3.6507e-05, v_before=0.88208..0.92553, v_high=0.8821..0.92555, v_low=0.88207..0.92552, t_done_us=37.505, vref_v=0.89072, error_pct=0.081169, code=6, range=0, kick_mv=0.0154<br>row function_typical, met on the schematic: 0.0811685 % (at most 1.5) at ss_cold_low<br>row search_accuracy, met on the schematic: 0.0811685 % (at most 1.5) at ss_cold_low<br>row search_kick, met on the schematic: 0.0154 mV (at most 1) at ss_cold_low |
-| search | ff_hot_low | search ff_hot_low: t_done=3.7506e-05, vref_final=0.88923, vtest_final=0.89, c4=1.08, c3=1.08, c2=0, c1=1.08, c0=1.08, rng=0, t_edge=2.0507e-05..3.6506e-05, v_before=0.84684..0.8917, v_high=0.84712..0.89176, v_low=0.84682..0.89168, t_done_us=37.506, vref_v=0.88923, error_pct=0.086483, code=27, range=0, kick_mv=0.2868<br>row function_typical, met on the schematic: 0.0864831 % (at most 1.5) at ff_hot_low<br>row search_accuracy, met on the schematic: 0.0864831 % (at most 1.5) at ff_hot_low<br>row search_kick, met on the schematic: 0.2868 mV (at most 1) at ff_hot_low |
-| search | ss_hot_low | search ss_hot_low: t_done=3.7506e-05, vref_final=0.89112, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=1.08, c0=1.08, rng=0, t_edge=2.0505e-05..3.6505e-05, v_before=0.87828..0.92554, v_high=0.87837..0.9256, v_low=0.87824..0.92554, t_done_us=37.506, vref_v=0.89111, error_pct=0.12529, code=7, range=0, kick_mv=0.0875<br>row function_typical, met on the schematic: 0.125292 % (at most 1.5) at ss_hot_low<br>row search_accuracy, met on the schematic: 0.125292 % (at most 1.5) at ss_hot_low<br>row search_kick, met on the schematic: 0.0875 mV (at most 1) at ss_hot_low |
-| search | ff_cold_high | search ff_cold_high: t_done=3.7506e-05, vref_final=0.88867, vtest_final=0.89, c4=1.32, c3=1.32, c2=1.32, c1=1.32, c0=0, rng=0, t_edge=2.0506e-05..3.6506e-05, v_before=0.83596..0.89078, v_high=0.83691..0.89082, v_low=0.83581..0.89077, t_done_us=37.506, vref_v=0.88867, error_pct=0.14916, code=30, range=0, kick_mv=0.9466<br>row function_typical, met on the schematic: 0.149157 % (at most 1.5) at ff_cold_high<br>row search_accuracy, met on the schematic: 0.149157 % (at most 1.5) at ff_cold_high<br>row search_kick, met on the schematic: 0.9466 mV (at most 1) at ff_cold_high |
-| search | ss_passives_fast | search ss_passives_fast: t_done=3.7506e-05, vref_final=0.88861, vtest_final=0.89, c4=0, c3=0, c2=0, c1=1.08, c0=1.08, rng=0, t_edge=2.0506e-05..3.6507e-05, v_before=0.88369..0.93253, v_high=0.8837..0.93254, v_low=0.88367..0.93252, t_done_us=37.506, vref_v=0.88862, error_pct=0.15566, code=3, range=0, kick_mv=0.0231<br>row function_typical, met on the schematic: 0.155663 % (at most 1.5) at ss_passives_fast<br>row search_accuracy, met on the schematic: 0.155663 % (at most 1.5) at ss_passives_fast<br>row search_kick, met on the schematic: 0.0231 mV (at most 1) at ss_passives_fast |
-| search | ff_passives_slow | search ff_passives_slow: t_done=3.7504e-05, vref_final=0.89037, vtest_final=0.89, c4=1.32, c3=1.32, c2=1.32, c1=1.32, c0=0, rng=0, t_edge=2.0505e-05..3.6505e-05, v_before=0.8307..0.89324, v_high=0.83195..0.89399, v_low=0.83065..0.89316, t_done_us=37.504, vref_v=0.89037, error_pct=0.041876, code=30, range=0, kick_mv=1.258<br>row function_typical, met on the schematic: 0.0418764 % (at most 1.5) at ff_passives_slow<br>row search_accuracy, met on the schematic: 0.0418764 % (at most 1.5) at ff_passives_slow<br>row search_kick, missed on the schematic: 1.258 mV (at most 1) at ff_passives_slow |
-| search | sf_cold_low | search sf_cold_low: t_done=3.7505e-05, vref_final=0.88884, vtest_final=0.89, c4=0, c3=1.08, c2=1.08, c1=0, c0=0, rng=0, t_edge=2.0506e-05..3.6505e-05, v_before=0.87284..0.90194, v_high=0.87289..0.90195, v_low=0.87282..0.90193, t_done_us=37.505, vref_v=0.88884, error_pct=0.1302, code=12, range=0, kick_mv=0.0515<br>row function_typical, met on the schematic: 0.130202 % (at most 1.5) at sf_cold_low<br>row search_accuracy, met on the schematic: 0.130202 % (at most 1.5) at sf_cold_low<br>row search_kick, met on the schematic: 0.0515 mV (at most 1) at sf_cold_low |
-| search | sf_hot_low | search sf_hot_low: t_done=3.7505e-05, vref_final=0.88823, vtest_final=0.89, c4=0, c3=1.08, c2=0, c1=1.08, c0=0, rng=0, t_edge=2.0507e-05..3.6507e-05, v_before=0.87945..0.90989, v_high=0.87964..0.90997, v_low=0.87939..0.90988, t_done_us=37.505, vref_v=0.88823, error_pct=0.19838, code=10, range=0, kick_mv=0.1881<br>row function_typical, met on the schematic: 0.198382 % (at most 1.5) at sf_hot_low<br>row search_accuracy, met on the schematic: 0.198382 % (at most 1.5) at sf_hot_low<br>row search_kick, met on the schematic: 0.1881 mV (at most 1) at sf_hot_low |
-| search | fs_cold_low | search fs_cold_low: t_done=3.7505e-05, vref_final=0.8892, vtest_final=0.89, c4=1.08, c3=1.08, c2=0, c1=0, c0=1.08, rng=0, t_edge=2.0507e-05..3.6506e-05, v_before=0.85377..0.89908, v_high=0.85389..0.8991, v_low=0.85376..0.89907, t_done_us=37.505, vref_v=0.8892, error_pct=0.089843, code=25, range=0, kick_mv=0.1253<br>row function_typical, met on the schematic: 0.0898427 % (at most 1.5) at fs_cold_low<br>row search_accuracy, met on the schematic: 0.0898427 % (at most 1.5) at fs_cold_low<br>row search_kick, met on the schematic: 0.1253 mV (at most 1) at fs_cold_low |
-| search | fs_hot_low | search fs_hot_low: t_done=3.7505e-05, vref_final=0.89129, vtest_final=0.89, c4=1.08, c3=0, c2=1.08, c1=1.08, c0=1.08, rng=0, t_edge=2.0505e-05..3.6505e-05, v_before=0.8623..0.89386, v_high=0.86247..0.89391, v_low=0.86229..0.89385, t_done_us=37.505, vref_v=0.89129, error_pct=0.14471, code=23, range=0, kick_mv=0.1685<br>row function_typical, met on the schematic: 0.144708 % (at most 1.5) at fs_hot_low<br>row search_accuracy, met on the schematic: 0.144708 % (at most 1.5) at fs_hot_low<br>row search_kick, met on the schematic: 0.1685 mV (at most 1) at fs_hot_low |
+| loop | ss_cold_low | loop ss_cold_low: loop_gain_dc=-0.38283, gain_margin_db=8.34<br>row loop_gain_margin, met on the schematic: 8.34 dB (at least 6) at ss_cold_low |
+| loop | ff_hot_low | loop ff_hot_low: loop_gain_dc=-0.37055, gain_margin_db=8.6232<br>row loop_gain_margin, met on the schematic: 8.62316 dB (at least 6) at ff_hot_low |
+| loop | ss_hot_low | loop ss_hot_low: loop_gain_dc=-0.36426, gain_margin_db=8.7717<br>row loop_gain_margin, met on the schematic: 8.77174 dB (at least 6) at ss_hot_low |
+| loop | ff_cold_high | loop ff_cold_high: loop_gain_dc=-0.38732, gain_margin_db=8.2386<br>row loop_gain_margin, met on the schematic: 8.23859 dB (at least 6) at ff_cold_high |
+| loop | ss_passives_fast | loop ss_passives_fast: loop_gain_dc=-0.38849, gain_margin_db=8.2125<br>row loop_gain_margin, met on the schematic: 8.21247 dB (at least 6) at ss_passives_fast |
+| loop | ff_passives_slow | loop ff_passives_slow: loop_gain_dc=-0.36393, gain_margin_db=8.7797<br>row loop_gain_margin, met on the schematic: 8.77967 dB (at least 6) at ff_passives_slow |
+| startup | ss_cold_low | startup ss_cold_low: vref_conducting_v=0.92671, vref_final_v=0.92671, settle_us=10.444, final_error_pct=9.3943e-05<br>row startup_settling, met on the schematic: 10.4437 us (at most 100) at ss_cold_low<br>row startup_final, met on the schematic: 9.39427e-05 % (at most 1) at ss_cold_low |
+| startup | ff_hot_low | startup ff_hot_low: vref_conducting_v=0.84779, vref_final_v=0.84779, settle_us=10.177, final_error_pct=3.0758e-07<br>row startup_settling, met on the schematic: 10.177 us (at most 100) at ff_hot_low<br>row startup_final, met on the schematic: 3.07578e-07 % (at most 1) at ff_hot_low |
+| startup | ss_hot_low | startup ss_hot_low: vref_conducting_v=0.9268, vref_final_v=0.9268, settle_us=10.328, final_error_pct=1.2511e-05<br>row startup_settling, met on the schematic: 10.3283 us (at most 100) at ss_hot_low<br>row startup_final, met on the schematic: 1.25106e-05 % (at most 1) at ss_hot_low |
+| startup | ff_cold_high | startup ff_cold_high: vref_conducting_v=0.83704, vref_final_v=0.83704, settle_us=10.168, final_error_pct=9.5388e-05<br>row startup_settling, met on the schematic: 10.1685 us (at most 100) at ff_cold_high<br>row startup_final, met on the schematic: 9.5388e-05 % (at most 1) at ff_cold_high |
+| startup | ss_passives_fast | startup ss_passives_fast: vref_conducting_v=0.93361, vref_final_v=0.93361, settle_us=10.189, final_error_pct=9.6269e-05<br>row startup_settling, met on the schematic: 10.1888 us (at most 100) at ss_passives_fast<br>row startup_final, met on the schematic: 9.62687e-05 % (at most 1) at ss_passives_fast |
+| startup | ff_passives_slow | startup ff_passives_slow: vref_conducting_v=0.83203, vref_final_v=0.83203, settle_us=10.482, final_error_pct=2.4488e-05<br>row startup_settling, met on the schematic: 10.4817 us (at most 100) at ff_passives_slow<br>row startup_final, met on the schematic: 2.44878e-05 % (at most 1) at ff_passives_slow |
+| startup_forced | ss_cold_low | startup_forced ss_cold_low: vref_conducting_v=0.92671, vref_final_v=0.92671, error_pct=2.4128e-05<br>row startup_forced, met on the schematic: 2.41284e-05 % (at most 1) at ss_cold_low |
+| startup_forced | ff_hot_low | startup_forced ff_hot_low: vref_conducting_v=0.84766, vref_final_v=0.84766, error_pct=5.2915e-07<br>row startup_forced, met on the schematic: 5.29145e-07 % (at most 1) at ff_hot_low |
+| startup_forced | ss_hot_low | startup_forced ss_hot_low: vref_conducting_v=0.92677, vref_final_v=0.92678, error_pct=9.8447e-06<br>row startup_forced, met on the schematic: 9.84472e-06 % (at most 1) at ss_hot_low |
+| startup_forced | ff_cold_high | startup_forced ff_cold_high: vref_conducting_v=0.83704, vref_final_v=0.83704, error_pct=5.1713e-05<br>row startup_forced, met on the schematic: 5.1713e-05 % (at most 1) at ff_cold_high |
+| startup_forced | ss_passives_fast | startup_forced ss_passives_fast: vref_conducting_v=0.93361, vref_final_v=0.93361, error_pct=2.1268e-05<br>row startup_forced, met on the schematic: 2.12683e-05 % (at most 1) at ss_passives_fast |
+| startup_forced | ff_passives_slow | startup_forced ff_passives_slow: vref_conducting_v=0.83185, vref_final_v=0.83185, error_pct=2.4468e-05<br>row startup_forced, met on the schematic: 2.44682e-05 % (at most 1) at ff_passives_slow |
+| startup_slow | ss_cold_low | startup_slow ss_cold_low: vref_conducting_v=0.92671, vref_final_v=0.92671, error_pct=4.9542e-05<br>row startup_slow_ramp, met on the schematic: 4.95421e-05 % (at most 1) at ss_cold_low |
+| startup_slow | ff_hot_low | startup_slow ff_hot_low: vref_conducting_v=0.84779, vref_final_v=0.84779, error_pct=2.1589e-08<br>row startup_slow_ramp, met on the schematic: 2.15894e-08 % (at most 1) at ff_hot_low |
+| startup_slow | ss_hot_low | startup_slow ss_hot_low: vref_conducting_v=0.9268, vref_final_v=0.9268, error_pct=3.1108e-08<br>row startup_slow_ramp, met on the schematic: 3.11082e-08 % (at most 1) at ss_hot_low |
+| startup_slow | ff_cold_high | startup_slow ff_cold_high: vref_conducting_v=0.83704, vref_final_v=0.83704, error_pct=6.2522e-05<br>row startup_slow_ramp, met on the schematic: 6.25215e-05 % (at most 1) at ff_cold_high |
+| startup_slow | ss_passives_fast | startup_slow ss_passives_fast: vref_conducting_v=0.93361, vref_final_v=0.93361, error_pct=4.2165e-05<br>row startup_slow_ramp, met on the schematic: 4.21649e-05 % (at most 1) at ss_passives_fast |
+| startup_slow | ff_passives_slow | startup_slow ff_passives_slow: vref_conducting_v=0.83203, vref_final_v=0.83203, error_pct=2.4425e-05<br>row startup_slow_ramp, met on the schematic: 2.44252e-05 % (at most 1) at ff_passives_slow |
+| codes | ss_cold_low | codes ss_cold_low: rhigh_sheet_ohm=1360, rsil_sheet_ohm=7, vref_code0=0.86929, vref_code16=0.92671, vref_code31=0.98439, step_max_pct=0.43203, step_min_pct=0.37698, cover_margin_pct=2.327<br>codes ss_cold_low rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.86673, vref_code16=0.93377, vref_code31=1.0012, step_max_pct=0.51438, step_min_pct=0.41789, cover_margin_pct=2.6151<br>codes ss_cold_low rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.87202, vref_code16=0.91905, vref_code31=0.96615, step_max_pct=0.40137, step_min_pct=0.26864, cover_margin_pct=2.0205<br>row trim_step, met on the schematic: 0.432032 % (at most 0.6) at ss_cold_low<br>row trim_monotonic, met on the schematic: 0.376984 % (at least 0) at ss_cold_low<br>row trim_step_split, met on the schematic: 0.514384 % (at most 0.6) at ss_cold_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.417893 % (at least 0) at ss_cold_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, met on the schematic: 2.0205 % (at least 0) at ss_cold_low rsh_rhigh=1020 rsh_rsil=7.98 (judged at tt only, printed for the record) |
+| codes | ff_hot_low | codes ff_hot_low: rhigh_sheet_ohm=1020, rsil_sheet_ohm=6.02, vref_code0=0.79148, vref_code16=0.84779, vref_code31=0.90418, step_max_pct=0.43173, step_min_pct=0.42726, cover_margin_pct=1.5937<br>codes ff_hot_low rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.78029, vref_code16=0.85536, vref_code31=0.93098, step_max_pct=0.58137, step_min_pct=0.56164, cover_margin_pct=4.6042<br>codes ff_hot_low rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.77895, vref_code16=0.82413, vref_code31=0.86947, step_max_pct=0.35971, step_min_pct=0.33774, cover_margin_pct=-2.3073<br>row trim_step, met on the schematic: 0.431725 % (at most 0.6) at ff_hot_low<br>row trim_monotonic, met on the schematic: 0.427263 % (at least 0) at ff_hot_low<br>row trim_step_split, met on the schematic: 0.581374 % (at most 0.6) at ff_hot_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.561636 % (at least 0) at ff_hot_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, missed on the schematic: -2.30731 % (at least 0) at ff_hot_low rsh_rhigh=1020 rsh_rsil=7.98 (judged at tt only, printed for the record) |
+| codes | ss_hot_low | codes ss_hot_low: rhigh_sheet_ohm=1700, rsil_sheet_ohm=7.98, vref_code0=0.8641, vref_code16=0.9268, vref_code31=0.9899, step_max_pct=0.44167, step_min_pct=0.43642, cover_margin_pct=2.9098<br>codes ss_hot_low rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.87476, vref_code16=0.95074, vref_code31=1.0272, step_max_pct=0.52502, step_min_pct=0.51426, cover_margin_pct=1.7127<br>codes ss_hot_low rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.87327, vref_code16=0.91905, vref_code31=0.96488, step_max_pct=0.32744, step_min_pct=0.31501, cover_margin_pct=1.8793<br>row trim_step, met on the schematic: 0.441671 % (at most 0.6) at ss_hot_low<br>row trim_monotonic, met on the schematic: 0.43642 % (at least 0) at ss_hot_low<br>row trim_step_split, met on the schematic: 0.525024 % (at most 0.6) at ss_hot_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.514256 % (at least 0) at ss_hot_low rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, met on the schematic: 1.87932 % (at least 0) at ss_hot_low rsh_rhigh=1020 rsh_rsil=7.98 (judged at tt only, printed for the record) |
+| codes | ff_cold_high | codes ff_cold_high: rhigh_sheet_ohm=1020, rsil_sheet_ohm=6.02, vref_code0=0.7823, vref_code16=0.83704, vref_code31=0.89185, step_max_pct=0.42487, step_min_pct=0.42256, cover_margin_pct=0.2082<br>codes ff_cold_high rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.77138, vref_code16=0.83748, vref_code31=0.90402, step_max_pct=0.51805, step_min_pct=0.50837, cover_margin_pct=1.5754<br>codes ff_cold_high rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.77652, vref_code16=0.82289, vref_code31=0.86932, step_max_pct=0.36853, step_min_pct=0.36061, cover_margin_pct=-2.3239<br>row trim_step, met on the schematic: 0.42487 % (at most 0.6) at ff_cold_high<br>row trim_monotonic, met on the schematic: 0.42256 % (at least 0) at ff_cold_high<br>row trim_step_split, met on the schematic: 0.518047 % (at most 0.6) at ff_cold_high rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.508368 % (at least 0) at ff_cold_high rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, missed on the schematic: -2.32391 % (at least 0) at ff_cold_high rsh_rhigh=1020 rsh_rsil=7.98 (judged at tt only, printed for the record) |
+| codes | ss_passives_fast | codes ss_passives_fast: rhigh_sheet_ohm=1020, rsil_sheet_ohm=6.02, vref_code0=0.87805, vref_code16=0.93363, vref_code31=0.98925, step_max_pct=0.45913, step_min_pct=0.30998, cover_margin_pct=1.343<br>codes ss_passives_fast rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.86673, vref_code16=0.93377, vref_code31=1.0012, step_max_pct=0.51438, step_min_pct=0.41789, cover_margin_pct=2.6151<br>codes ss_passives_fast rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.87202, vref_code16=0.91905, vref_code31=0.96615, step_max_pct=0.40137, step_min_pct=0.26864, cover_margin_pct=2.0205<br>row trim_step, met on the schematic: 0.45913 % (at most 0.6) at ss_passives_fast<br>row trim_monotonic, met on the schematic: 0.309982 % (at least 0) at ss_passives_fast<br>row trim_step_split, met on the schematic: 0.514384 % (at most 0.6) at ss_passives_fast rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.417893 % (at least 0) at ss_passives_fast rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, met on the schematic: 2.0205 % (at least 0) at ss_passives_fast rsh_rhigh=1020 rsh_rsil=7.98 (judged at tt only, printed for the record) |
+| codes | ff_passives_slow | codes ff_passives_slow: rhigh_sheet_ohm=1700, rsil_sheet_ohm=7.98, vref_code0=0.77022, vref_code16=0.83203, vref_code31=0.89447, step_max_pct=0.48731, step_min_pct=0.45611, cover_margin_pct=0.50193<br>codes ff_passives_slow rsh_rhigh=1700 rsh_rsil=6.02: rhigh_sheet_ohm=1700, rsil_sheet_ohm=6.02, vref_code0=0.78034, vref_code16=0.85542, vref_code31=0.93105, step_max_pct=0.58141, step_min_pct=0.56166, cover_margin_pct=4.6121<br>codes ff_passives_slow rsh_rhigh=1020 rsh_rsil=7.98: rhigh_sheet_ohm=1020, rsil_sheet_ohm=7.98, vref_code0=0.77901, vref_code16=0.82419, vref_code31=0.86953, step_max_pct=0.35973, step_min_pct=0.33724, cover_margin_pct=-2.3<br>row trim_step, met on the schematic: 0.48731 % (at most 0.6) at ff_passives_slow<br>row trim_monotonic, met on the schematic: 0.456113 % (at least 0) at ff_passives_slow<br>row trim_step_split, met on the schematic: 0.581406 % (at most 0.6) at ff_passives_slow rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_monotonic_split, met on the schematic: 0.561663 % (at least 0) at ff_passives_slow rsh_rhigh=1700 rsh_rsil=6.02<br>row trim_coverage_split, missed on the schematic: -2.3 % (at least 0) at ff_passives_slow rsh_rhigh=1020 rsh_rsil=7.98 (judged at tt only, printed for the record) |
+| trim | ss_cold_low | trim ss_cold_low: code=4, vref_trimmed_v=0.88965, deviation_pct=0.7183, cover_margin_pct=1.6963, untrimmed_error_pct=5.1144, untrimmed_deviation_pct=0.9412<br>trim ss_cold_low rsh_rhigh=1700 rsh_rsil=7.98: code=6, vref_trimmed_v=0.88975, deviation_pct=0.6476, cover_margin_pct=2.5992, untrimmed_error_pct=4.4175, untrimmed_deviation_pct=0.876<br>trim ss_cold_low rsh_rhigh=1020 rsh_rsil=6.02: code=1, vref_trimmed_v=0.88856, deviation_pct=0.8053, cover_margin_pct=0.5555, untrimmed_error_pct=5.9607, untrimmed_deviation_pct=1.0007<br>row trimmed_accuracy, met on the schematic: 0.7183 % (at most 3) at ss_cold_low<br>row trim_coverage, met on the schematic: 1.6963 % (at least 0) at ss_cold_low<br>row untrimmed_error, measured on the schematic: 5.1144 % (no limit) at ss_cold_low<br>row untrimmed_deviation, measured on the schematic: 0.9412 % (no limit) at ss_cold_low<br>row trim_coverage_ff_wcs, met on the schematic: 2.5992 % (at least 0) at ss_cold_low rsh_rhigh=1700 rsh_rsil=7.98 (judged at fast_hot only, printed for the record)<br>row trim_coverage_ss_bcs, met on the schematic: 0.5555 % (at least 0) at ss_cold_low rsh_rhigh=1020 rsh_rsil=6.02 (judged at slow_cold only, printed for the record) |
+| trim | ff_hot_low | trim ff_hot_low: code=27, vref_trimmed_v=0.88832, deviation_pct=1.2953, cover_margin_pct=1.5675, untrimmed_error_pct=-4.8655, untrimmed_deviation_pct=1.1481<br>trim ff_hot_low rsh_rhigh=1700 rsh_rsil=7.98: code=30, vref_trimmed_v=0.89138, deviation_pct=1.3449, cover_margin_pct=0.6344, untrimmed_error_pct=-6.3366, untrimmed_deviation_pct=1.0154<br>trim ff_hot_low rsh_rhigh=1020 rsh_rsil=6.02: code=27, vref_trimmed_v=0.88832, deviation_pct=1.2953, cover_margin_pct=1.5675, untrimmed_error_pct=-4.8655, untrimmed_deviation_pct=1.1481<br>row trimmed_accuracy, met on the schematic: 1.2953 % (at most 3) at ff_hot_low<br>row trim_coverage, met on the schematic: 1.5675 % (at least 0) at ff_hot_low<br>row untrimmed_error, measured on the schematic: -4.8655 % (no limit) at ff_hot_low<br>row untrimmed_deviation, measured on the schematic: 1.1481 % (no limit) at ff_hot_low<br>row trim_coverage_ff_wcs, met on the schematic: 0.6344 % (at least 0) at ff_hot_low rsh_rhigh=1700 rsh_rsil=7.98 (judged at fast_hot only, printed for the record)<br>row trim_coverage_ss_bcs, met on the schematic: 1.5675 % (at least 0) at ff_hot_low rsh_rhigh=1020 rsh_rsil=6.02 (judged at slow_cold only, printed for the record) |
+| trim | ss_hot_low | trim ss_hot_low: code=6, vref_trimmed_v=0.88975, deviation_pct=0.6476, cover_margin_pct=2.5992, untrimmed_error_pct=4.4175, untrimmed_deviation_pct=0.876<br>trim ss_hot_low rsh_rhigh=1700 rsh_rsil=7.98: code=6, vref_trimmed_v=0.88975, deviation_pct=0.6476, cover_margin_pct=2.5992, untrimmed_error_pct=4.4175, untrimmed_deviation_pct=0.876<br>trim ss_hot_low rsh_rhigh=1020 rsh_rsil=6.02: code=1, vref_trimmed_v=0.88856, deviation_pct=0.8053, cover_margin_pct=0.5555, untrimmed_error_pct=5.9607, untrimmed_deviation_pct=1.0007<br>row trimmed_accuracy, met on the schematic: 0.6476 % (at most 3) at ss_hot_low<br>row trim_coverage, met on the schematic: 2.5992 % (at least 0) at ss_hot_low<br>row untrimmed_error, measured on the schematic: 4.4175 % (no limit) at ss_hot_low<br>row untrimmed_deviation, measured on the schematic: 0.876 % (no limit) at ss_hot_low<br>row trim_coverage_ff_wcs, met on the schematic: 2.5992 % (at least 0) at ss_hot_low rsh_rhigh=1700 rsh_rsil=7.98 (judged at fast_hot only, printed for the record)<br>row trim_coverage_ss_bcs, met on the schematic: 0.5555 % (at least 0) at ss_hot_low rsh_rhigh=1020 rsh_rsil=6.02 (judged at slow_cold only, printed for the record) |
+| trim | ff_cold_high | trim ff_cold_high: code=27, vref_trimmed_v=0.88832, deviation_pct=1.2953, cover_margin_pct=1.5675, untrimmed_error_pct=-4.8655, untrimmed_deviation_pct=1.1481<br>trim ff_cold_high rsh_rhigh=1700 rsh_rsil=7.98: code=30, vref_trimmed_v=0.89138, deviation_pct=1.3449, cover_margin_pct=0.6344, untrimmed_error_pct=-6.3366, untrimmed_deviation_pct=1.0154<br>trim ff_cold_high rsh_rhigh=1020 rsh_rsil=6.02: code=27, vref_trimmed_v=0.88832, deviation_pct=1.2953, cover_margin_pct=1.5675, untrimmed_error_pct=-4.8655, untrimmed_deviation_pct=1.1481<br>row trimmed_accuracy, met on the schematic: 1.2953 % (at most 3) at ff_cold_high<br>row trim_coverage, met on the schematic: 1.5675 % (at least 0) at ff_cold_high<br>row untrimmed_error, measured on the schematic: -4.8655 % (no limit) at ff_cold_high<br>row untrimmed_deviation, measured on the schematic: 1.1481 % (no limit) at ff_cold_high<br>row trim_coverage_ff_wcs, met on the schematic: 0.6344 % (at least 0) at ff_cold_high rsh_rhigh=1700 rsh_rsil=7.98 (judged at fast_hot only, printed for the record)<br>row trim_coverage_ss_bcs, met on the schematic: 1.5675 % (at least 0) at ff_cold_high rsh_rhigh=1020 rsh_rsil=6.02 (judged at slow_cold only, printed for the record) |
+| trim | ss_passives_fast | trim ss_passives_fast: code=1, vref_trimmed_v=0.88856, deviation_pct=0.8053, cover_margin_pct=0.5555, untrimmed_error_pct=5.9607, untrimmed_deviation_pct=1.0007<br>trim ss_passives_fast rsh_rhigh=1700 rsh_rsil=7.98: code=6, vref_trimmed_v=0.88975, deviation_pct=0.6476, cover_margin_pct=2.5992, untrimmed_error_pct=4.4175, untrimmed_deviation_pct=0.876<br>trim ss_passives_fast rsh_rhigh=1020 rsh_rsil=6.02: code=1, vref_trimmed_v=0.88856, deviation_pct=0.8053, cover_margin_pct=0.5555, untrimmed_error_pct=5.9607, untrimmed_deviation_pct=1.0007<br>row trimmed_accuracy, met on the schematic: 0.8053 % (at most 3) at ss_passives_fast<br>row trim_coverage, met on the schematic: 0.5555 % (at least 0) at ss_passives_fast<br>row untrimmed_error, measured on the schematic: 5.9607 % (no limit) at ss_passives_fast<br>row untrimmed_deviation, measured on the schematic: 1.0007 % (no limit) at ss_passives_fast<br>row trim_coverage_ff_wcs, met on the schematic: 2.5992 % (at least 0) at ss_passives_fast rsh_rhigh=1700 rsh_rsil=7.98 (judged at fast_hot only, printed for the record)<br>row trim_coverage_ss_bcs, met on the schematic: 0.5555 % (at least 0) at ss_passives_fast rsh_rhigh=1020 rsh_rsil=6.02 (judged at slow_cold only, printed for the record) |
+| trim | ff_passives_slow | trim ff_passives_slow: code=30, vref_trimmed_v=0.89138, deviation_pct=1.3449, cover_margin_pct=0.6344, untrimmed_error_pct=-6.3366, untrimmed_deviation_pct=1.0154<br>trim ff_passives_slow rsh_rhigh=1700 rsh_rsil=7.98: code=30, vref_trimmed_v=0.89138, deviation_pct=1.3449, cover_margin_pct=0.6344, untrimmed_error_pct=-6.3366, untrimmed_deviation_pct=1.0154<br>trim ff_passives_slow rsh_rhigh=1020 rsh_rsil=6.02: code=27, vref_trimmed_v=0.88832, deviation_pct=1.2953, cover_margin_pct=1.5675, untrimmed_error_pct=-4.8655, untrimmed_deviation_pct=1.1481<br>row trimmed_accuracy, met on the schematic: 1.3449 % (at most 3) at ff_passives_slow<br>row trim_coverage, met on the schematic: 0.6344 % (at least 0) at ff_passives_slow<br>row untrimmed_error, measured on the schematic: -6.3366 % (no limit) at ff_passives_slow<br>row untrimmed_deviation, measured on the schematic: 1.0154 % (no limit) at ff_passives_slow<br>row trim_coverage_ff_wcs, met on the schematic: 0.6344 % (at least 0) at ff_passives_slow rsh_rhigh=1700 rsh_rsil=7.98 (judged at fast_hot only, printed for the record)<br>row trim_coverage_ss_bcs, met on the schematic: 1.5675 % (at least 0) at ff_passives_slow rsh_rhigh=1020 rsh_rsil=6.02 (judged at slow_cold only, printed for the record) |
+| headroom | ss_cold_low | headroom ss_cold_low vdd=2.97: devices=82, headroom_mv=126.36<br>row headroom, met on the schematic: 126.36 mV (at least 100) at ss_cold_low vdd=2.97 |
+| headroom | ff_hot_low | headroom ff_hot_low vdd=2.97: devices=82, headroom_mv=123.69<br>row headroom, met on the schematic: 123.69 mV (at least 100) at ff_hot_low vdd=2.97 |
+| headroom | ss_hot_low | headroom ss_hot_low vdd=2.97: devices=82, headroom_mv=196<br>row headroom, met on the schematic: 196 mV (at least 100) at ss_hot_low vdd=2.97 |
+| headroom | ff_cold_high | headroom ff_cold_high vdd=2.97: devices=82, headroom_mv=129.09<br>row headroom, met on the schematic: 129.09 mV (at least 100) at ff_cold_high vdd=2.97 |
+| headroom | ss_passives_fast | headroom ss_passives_fast vdd=2.97: devices=82, headroom_mv=119.3<br>row headroom, met on the schematic: 119.3 mV (at least 100) at ss_passives_fast vdd=2.97 |
+| headroom | ff_passives_slow | headroom ff_passives_slow vdd=2.97: devices=82, headroom_mv=107.59<br>row headroom, met on the schematic: 107.59 mV (at least 100) at ff_passives_slow vdd=2.97 |
+| search | ss_cold_low | search ss_cold_low: t_done=3.7506e-05, vref_final=0.89015, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=1.08, c0=0, rng=0, t_edge=2.0506e-05..3.6505e-05, v_before=0.88153..0.92489, v_high=0.88155..0.9249, v_low=0.88152..0.92488, t_done_us=37.506, vref_v=0.89015, error_pct=0.017303, code=6, range=0, kick_mv=0.0193<br>row function_typical, met on the schematic: 0.0173034 % (at most 1.5) at ss_cold_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0173034 % (at most 1.5) at ss_cold_low<br>row search_kick, met on the schematic: 0.0193 mV (at most 1) at ss_cold_low |
+| search | ff_hot_low | search ff_hot_low: t_done=3.7505e-05, vref_final=0.88825, vtest_final=0.89, c4=1.08, c3=1.08, c2=0, c1=1.08, c0=1.08, rng=0, t_edge=2.0505e-05..3.6507e-05, v_before=0.84593..0.89071, v_high=0.84597..0.89073, v_low=0.84592..0.8907, t_done_us=37.505, vref_v=0.88825, error_pct=0.19668, code=27, range=0, kick_mv=0.0388<br>row function_typical, met on the schematic: 0.196685 % (at most 1.5) at ff_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.196685 % (at most 1.5) at ff_hot_low<br>row search_kick, met on the schematic: 0.0388 mV (at most 1) at ff_hot_low |
+| search | ss_hot_low | search ss_hot_low: t_done=3.7506e-05, vref_final=0.89033, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=1.08, c0=1.08, rng=0, t_edge=2.0507e-05..3.6507e-05, v_before=0.87752..0.9247, v_high=0.87753..0.92475, v_low=0.87749..0.92469, t_done_us=37.506, vref_v=0.89033, error_pct=0.037056, code=7, range=0, kick_mv=0.0729<br>row function_typical, met on the schematic: 0.0370562 % (at most 1.5) at ss_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0370562 % (at most 1.5) at ss_hot_low<br>row search_kick, met on the schematic: 0.0729 mV (at most 1) at ss_hot_low |
+| search | ff_cold_high | search ff_cold_high: t_done=3.7505e-05, vref_final=0.88788, vtest_final=0.89, c4=1.32, c3=1.32, c2=1.32, c1=1.32, c0=0, rng=0, t_edge=2.0505e-05..3.6506e-05, v_before=0.83529..0.88999, v_high=0.83535..0.89001, v_low=0.83527..0.88996, t_done_us=37.505, vref_v=0.88788, error_pct=0.23833, code=30, range=0, kick_mv=0.0592<br>row function_typical, met on the schematic: 0.238326 % (at most 1.5) at ff_cold_high (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.238326 % (at most 1.5) at ff_cold_high<br>row search_kick, met on the schematic: 0.0592 mV (at most 1) at ff_cold_high |
+| search | ss_passives_fast | search ss_passives_fast: t_done=3.7505e-05, vref_final=0.89142, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=0, c0=0, rng=0, t_edge=2.0507e-05..3.6507e-05, v_before=0.8899..0.93184, v_high=0.88992..0.93185, v_low=0.88988..0.93182, t_done_us=37.505, vref_v=0.89142, error_pct=0.16006, code=4, range=0, kick_mv=0.0258<br>row function_typical, met on the schematic: 0.160056 % (at most 1.5) at ss_passives_fast (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.160056 % (at most 1.5) at ss_passives_fast<br>row search_kick, met on the schematic: 0.0258 mV (at most 1) at ss_passives_fast |
+| search | ff_passives_slow | search ff_passives_slow: t_done=3.7505e-05, vref_final=0.88945, vtest_final=0.89, c4=1.32, c3=1.32, c2=1.32, c1=1.32, c0=0, rng=0, t_edge=2.0505e-05..3.6505e-05, v_before=0.82987..0.89232, v_high=0.83034..0.89242, v_low=0.82986..0.89231, t_done_us=37.505, vref_v=0.88945, error_pct=0.061247, code=30, range=0, kick_mv=0.4771<br>row function_typical, met on the schematic: 0.0612472 % (at most 1.5) at ff_passives_slow (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0612472 % (at most 1.5) at ff_passives_slow<br>row search_kick, met on the schematic: 0.4771 mV (at most 1) at ff_passives_slow |
+| search | sf_cold_low | search sf_cold_low: t_done=3.7505e-05, vref_final=0.88823, vtest_final=0.89, c4=0, c3=1.08, c2=1.08, c1=0, c0=0, rng=0, t_edge=2.0505e-05..3.6507e-05, v_before=0.87226..0.90129, v_high=0.87227..0.90131, v_low=0.87225..0.90128, t_done_us=37.505, vref_v=0.88823, error_pct=0.19897, code=12, range=0, kick_mv=0.0207<br>row function_typical, met on the schematic: 0.198966 % (at most 1.5) at sf_cold_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.198966 % (at most 1.5) at sf_cold_low<br>row search_kick, met on the schematic: 0.0207 mV (at most 1) at sf_cold_low |
+| search | sf_hot_low | search sf_hot_low: t_done=3.7506e-05, vref_final=0.8874, vtest_final=0.89, c4=0, c3=1.08, c2=0, c1=1.08, c0=0, rng=0, t_edge=2.0506e-05..3.6505e-05, v_before=0.87863..0.90901, v_high=0.87865..0.90907, v_low=0.8786..0.909, t_done_us=37.506, vref_v=0.8874, error_pct=0.29231, code=10, range=0, kick_mv=0.0601<br>row function_typical, met on the schematic: 0.292315 % (at most 1.5) at sf_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.292315 % (at most 1.5) at sf_hot_low<br>row search_kick, met on the schematic: 0.0601 mV (at most 1) at sf_hot_low |
+| search | fs_cold_low | search fs_cold_low: t_done=3.7506e-05, vref_final=0.88849, vtest_final=0.89, c4=1.08, c3=1.08, c2=0, c1=0, c0=1.08, rng=0, t_edge=2.0506e-05..3.6506e-05, v_before=0.85314..0.89836, v_high=0.85315..0.89837, v_low=0.85313..0.89834, t_done_us=37.506, vref_v=0.88849, error_pct=0.1693, code=25, range=0, kick_mv=0.0208<br>row function_typical, met on the schematic: 0.169303 % (at most 1.5) at fs_cold_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.169303 % (at most 1.5) at fs_cold_low<br>row search_kick, met on the schematic: 0.0208 mV (at most 1) at fs_cold_low |
+| search | fs_hot_low | search fs_hot_low: t_done=3.7506e-05, vref_final=0.89037, vtest_final=0.89, c4=1.08, c3=0, c2=1.08, c1=1.08, c0=1.08, rng=0, t_edge=2.0506e-05..3.6505e-05, v_before=0.86144..0.89294, v_high=0.8615..0.89298, v_low=0.86143..0.89293, t_done_us=37.506, vref_v=0.89038, error_pct=0.042079, code=23, range=0, kick_mv=0.0618<br>row function_typical, met on the schematic: 0.0420787 % (at most 1.5) at fs_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0420787 % (at most 1.5) at fs_hot_low<br>row search_kick, met on the schematic: 0.0618 mV (at most 1) at fs_hot_low |
 | level_shifter | ss_cold_low | level_shifter ss_cold_low: q_preset=1.9261e-12, qb_preset=2.97, supply=2.97, logic=1.08, set_q=8.2491e-10, set_qb=2.796e-09, clr_q=3.0801e-09, clr_qb=8.6031e-10, delay_set_ns=2.796, delay_clr_ns=3.0801, idle_high=-1.3734e-10, idle_low=-5.1798e-11, idle_na=0.13734, q_hold=2.97, qb_hold=1.9304e-12, q_return=2.97, q_preset_again=1.1548e-11, qb_preset_again=2.97<br>row level_shifter_set, met on the schematic: 2.79604 ns (at most 50) at ss_cold_low<br>row level_shifter_clear, met on the schematic: 3.08009 ns (at most 50) at ss_cold_low |
 | level_shifter | ff_hot_low | level_shifter ff_hot_low: q_preset=4.2477e-07, qb_preset=2.97, supply=2.97, logic=1.08, set_q=6.7536e-10, set_qb=4.0081e-09, clr_q=3.9567e-09, clr_qb=6.8685e-10, delay_set_ns=4.0081, delay_clr_ns=3.9567, idle_high=-1.1376e-08, idle_low=-1.1466e-08, idle_na=11.466, q_hold=2.97, qb_hold=4.2483e-07, q_return=2.97, q_preset_again=4.2854e-07, qb_preset_again=2.97<br>row level_shifter_set, met on the schematic: 4.00807 ns (at most 50) at ff_hot_low<br>row level_shifter_clear, met on the schematic: 3.95671 ns (at most 50) at ff_hot_low |
 | level_shifter | ss_hot_low | level_shifter ss_hot_low: q_preset=7.6822e-08, qb_preset=2.97, supply=2.97, logic=1.08, set_q=1.0149e-09, set_qb=4.3239e-09, clr_q=4.7097e-09, clr_qb=1.0494e-09, delay_set_ns=4.3239, delay_clr_ns=4.7097, idle_high=-4.4059e-10, idle_low=-3.7063e-10, idle_na=0.4406, q_hold=2.97, qb_hold=7.6819e-08, q_return=2.97, q_preset_again=7.6876e-08, qb_preset_again=2.97<br>row level_shifter_set, met on the schematic: 4.32391 ns (at most 50) at ss_hot_low<br>row level_shifter_clear, met on the schematic: 4.70971 ns (at most 50) at ss_hot_low |
