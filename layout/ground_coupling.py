@@ -14,13 +14,14 @@ from collections import defaultdict
 from pathlib import Path
 
 GROUND = {"vss", "0", "gnd"}
-VALUE = re.compile(r"^([0-9.]+(?:e[+-]?[0-9]+)?)([a-z]*)$", re.I)
+VALUE = re.compile(r"^([0-9.]+(?:e[+-]?[0-9]+)?)([fpnum]?)(f?)$", re.I)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def farads(text):
+    """A SPICE capacitance: a number, a scale letter and an optional F."""
     match = VALUE.match(text)
-    if not match or match.group(2).lower() not in SCALE:
+    if not match:
         raise ValueError(f"unreadable capacitance {text!r}")
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 

@@ -22,46 +22,59 @@ An always-on, production-trimmed voltage reference for an SG13G2 automotive cont
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one run of the README's test command, `signoff run signoff/vref.toml`, on a clean clone of commit 62ee791 on 2026-12-25 (`build/signoff/vref/spec/values.csv` of that run). Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
+Every figure below is from one run of the README's test command, `make test`, on commit 2c1ccf1 in the working tree on 2026-12-25 (`build/signoff/*/spec/values.csv` of that run). The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
+
+| row | limit | tt | slow_cold | fast_hot | netlist | status |
+|---|---|---|---|---|---|---|
+| trimmed_accuracy (%) | at most 3 | 1.008 | 0.648 | 1.295 | core, ladder extracted | met |
+| line_regulation (%) | at most 1 | 0.0073 | 0.0091 | 0.0070 | core, ladder extracted | met |
+| trim_step (%) | at most 0.6 | 0.441 | 0.477 | 0.432 | core, ladder extracted | met |
+| trim_monotonic (%) | at least 0 | 0.438 | 0.354 | 0.427 | core, ladder extracted | met |
+| trim_coverage (%) | at least 0 | 6.63 | 2.60 | 1.57 | core, ladder extracted | met |
+| trim_coverage_mismatch (%) | at least 0 | 5.75 to 6.99 | | | core, ladder extracted | met |
+| untrimmed_error (%), printed only | none | -0.16 | 4.42 | -4.87 | core, ladder extracted | |
+| untrimmed_deviation (%), printed only | none | 1.01 | 0.88 | 1.15 | core, ladder extracted | |
+| function_typical (%) | at most 1.5 | 0.199 (code 16) | | | core, ladder extracted | met |
+| search_accuracy (%) | at most 1.5 | 0.199 | 0.119 | 0.187 | core, ladder extracted | met |
+| search_accuracy_mismatch (%) | at most 1.5 | 0.009 to 0.701 | | | core, ladder extracted | met |
+| startup_settling (us) | at most 100 | 10.25 | 10.58 | 10.22 | core, ladder extracted | met |
+| quiescent_current (uA) | at most 30 | 14.74 | | | core, ladder extracted | met |
+| loop_gain_margin (dB) | at least 6 | 8.51 | 8.43 | 8.62 | core, ladder extracted | met |
+| psrr (dB), stretch | at least 40 | 69.6 | 68.1 | 70.2 | core, ladder extracted | met |
+| output_noise (uV rms), stretch | at most 50 | 68.9 | 65.6 | 74.0 | core, ladder extracted | missed (pending) |
+| model_agreement, logic_bench, flow rows | | | | | | not built (pending) |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | RTL in Icarus | met |
+
+Rows of the project's own (`signoff/vref.toml`), from the same run and netlists:
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| trimmed_accuracy (%) | at most 3 | 0.767 | 0.978 | 0.948 | met |
-| line_regulation (%) | at most 1 | 0.0090 | 0.0094 | 0.0066 | met |
-| trim_step (%) | at most 0.6 | 0.528 | 0.506 | 0.517 | met |
-| trim_monotonic (%) | at least 0 | 0.456 | 0.401 | 0.449 | met |
-| trim_coverage (%) | at least 0 | 7.52 | 3.25 | 2.25 | met |
-| trim_coverage_mismatch (%) | at least 0 | 6.69 to 7.73 | | | met |
-| untrimmed_error (%), printed only | none | 0.19 | 4.88 | -4.66 | |
-| untrimmed_deviation (%), printed only | none | 0.77 | 0.91 | 0.79 | |
-| function_typical (%) | at most 1.5 | 0.160 (code 16) | | | met |
-| search_accuracy (%) | at most 1.5 | 0.160 | 0.052 | 0.293 | met |
-| search_accuracy_mismatch (%) | at most 1.5 | 0.0004 to 0.379 | | | met |
-| startup_settling (us) | at most 100 | 10.06 | 10.29 | 10.02 | met |
-| quiescent_current (uA) | at most 30 | 14.79 | | | met |
-| loop_gain_margin (dB) | at least 6 | 8.51 | 8.44 | 8.63 | met |
-| psrr (dB), stretch | at least 40 | 72.6 | 70.5 | 73.2 | met |
-| output_noise (uV rms), stretch | at most 50 | 69.1 | 66.7 | 73.0 | missed (pending) |
-| model_agreement, logic_bench, flow rows | | | | | not built (pending) |
-| logic_reset (unknown outputs) | at most 0 | 0 | | | met |
-
-Rows of the project's own (`signoff/vref.toml`), from the same run:
-
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
+| trimmed_accuracy_mismatch (%) | at most 3 | 0.95 to 1.15 | | | met |
 | search_range_low, search_range_high (RANGE raised) | at least 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| search_kick (mV) | at most 1 | 0.035 | 0.014 | 0.468 | met |
-| brownout_recovery (%) | at most 0.1 | 0.0010 | 0.0000 | 0.0004 | met |
-| brownout_deep (%) | at most 0.1 | 0.0016 | 0.00002 | 0.0004 | met |
+| search_kick (mV) | at most 1 | 0.029 | 0.037 | 0.058 | met |
+| brownout_loaded (%) | at most 0.1 | 0.0002 | 0.0000 | 0.0000 | met |
+| brownout_recovery (%) | at most 0.1 | 0.0012 | 0.0000 | 0.0001 | met |
+| brownout_deep (%) | at most 0.1 | 0.0018 | 0.0000 | 0.0001 | met |
 | brownout_deep_ready (READY fell) | at least 1 | 1 | 1 | 1 | met |
-| startup_final (%) | at most 1 | 0.0005 | 0.00004 | 0.0017 | met |
-| startup_forced (%) | at most 1 | 0.00001 | 0.0031 | 0.0017 | met |
-| startup_slow_ramp (%) | at most 1 | 0.00001 | 0.00005 | 0.0017 | met |
-| trim_step_split (%), rhigh 1700, rsil 6.02 Ohm a square | at most 0.6 | 0.641 | 0.562 | 0.702 | missed (pending) |
-| trim_monotonic_split (%) | at least 0 | 0.538 | 0.481 | 0.583 | met |
-| trim_coverage_split (%), rhigh 1020, rsil 7.98 Ohm a square | at least 0 | 4.28 | | | met |
+| startup_final (%) | at most 1 | 0.0004 | 0.0001 | 0.0027 | met |
+| startup_forced (%) | at most 1 | 0.0001 | 0.0000 | 0.0027 | met |
+| startup_slow_ramp (%) | at most 1 | 0.0000 | 0.0001 | 0.0027 | met |
+| trim_step_split (%), rhigh 1700, rsil 6.02 Ohm a square | at most 0.6 | 0.532 | 0.514 | 0.581 | met |
+| trim_monotonic_split (%) | at least 0 | 0.520 | 0.418 | 0.562 | met |
+| trim_coverage_split (%), rhigh 1020, rsil 7.98 | at least 0 | 3.94 | | | met |
+| trim_coverage_ss_bcs (%), ss with rhigh 1020, rsil 6.02 | at least 0 | | 0.56 | | met |
+| trim_coverage_ff_wcs (%), ff with rhigh 1700, rsil 7.98 | at least 0 | | | 0.63 | met |
+| headroom (mV), VDD 2.97 V | at least 100 | 153.5 | 120.9 | 123.7 | met |
+| rules_latchup, rules_wide_metal (violations in both drawn cells) | at most 0 | 0, 0 | | | met |
 
-The verdict of that run is SIGNOFF OPEN: every failed item stands in `signoff/pending`. The benches' DC starting point changed after it (Newton limits in `benches/lib/nodeset.sp`, and `rshunt` in `benches/lib/dc_sweep.sp` for the DC sweeps; `doc/notes/dc-convergence.md`). Runs of `signoff sim signoff/vref.toml BENCH --samples 0` on the changed benches afterwards (codes, line, loop, psrr, noise, startup and startup_forced at all three corners, trim and startup_slow at slow_cold and fast_hot) gave the same figures to the digits shown, except line_regulation: 0.0075% at tt, 0.0095% at slow_cold and 0.0067% at fast_hot.
+The drawn blocks' own configurations, from the same run, simulate Magic's netlist with its coupling capacitance and end SIGNOFF PASS:
+
+| configuration | DRC errors | LVS | row | tt | slow_cold | fast_hot | area |
+|---|---|---|---|---|---|---|---|
+| `signoff/vref_core.toml` | 0 | match | core_loop_gain_margin (dB), at least 6 | 8.51 | 8.43 | 8.62 | 31,636 um2 |
+| `signoff/vref_ladder.toml` | 0 | match | ladder_monotonic (%), at least 0 | 0.437 | 0.365 | 0.427 | 46,804 um2 |
+
+The verdict of `signoff/vref.toml` in that run is SIGNOFF OPEN: every failed item stands in `signoff/pending`. The crossings of the specification's ranges (`doc/crossings.md`, `make crossings`) met every row there, with trim coverage down to 0.56% (ss with bcs resistors), the search kick up to 0.48 mV (ff, 125 C, wcs resistors) and headroom down to 107.6 mV.
 
 ## Set-up and use
 
@@ -139,26 +152,28 @@ Units run north-south in both cells. Every N+ area outside a well has a substrat
 
 ## Benches
 
-Every bench instantiates `vref_top` with every block in transistors; logic levels reach the level shifters through kit `sg13g2_buf_1` cells. VTEST comes through `bench_pad` (1 kOhm, 2 pF of kit MIM, the kit's `diodevdd_2kv` and `diodevss_2kv`) and VREF carries 1 pF of kit MIM (`bench_load`). Each ngspice run has one thread. The times are the wall times of each single-thread run in the run named under Results, with eight runs sharing eight cores; they stand for the CPU time of a run.
+Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with every block in transistors; logic levels reach the level shifters through kit `sg13g2_buf_1` cells. VTEST comes through `bench_pad` (1 kOhm, 2 pF of kit MIM, the kit's `diodevdd_2kv` and `diodevss_2kv`) and VREF carries 1 pF of kit MIM (`bench_load`). Each ngspice run has one thread. The times are the wall times of each single-thread run in the run named under Results, with eight runs sharing eight cores; they stand for the CPU time of a run.
 
 | bench | what it runs | figures | time a run (tt / slow_cold / fast_hot) |
 |---|---|---|---|
-| codes | DC sweep of the tap index over the 32 codes; also with rsil and rhigh apart | step_max_pct, step_min_pct, cover_margin_pct | 6 / 28 / 3 s |
-| trim | command (`benches/trim.py`): nearest code at 27 C, 3.3 V, then -40 to 125 C in 15 C steps at 2.97, 3.3 and 3.63 V | deviation_pct, cover_margin_pct, untrimmed_*, code | 20 / 14 / 15 s, 22 s a mismatch sample |
-| line | DC sweep of VDD 2.97 to 3.63 V at codes 0, 16, 31 | shift_pct | 19 / 14 / 4 s |
-| search | whole circuit, trim logic under d_cosim (Verilator), 5-bit search against VTEST = 0.890 V, 52 us | error_pct, code, kick_mv | 112 / 162 / 113 s, 119 s a mismatch sample |
-| search_range | two searches, VTEST 20% below and 20% above the target | range_low, range_high | 252 / 334 / 233 s |
-| brownout | field load of code 5, VDD dips to 2.0 V and then to 0.3 V for 20 us each with VDDL up | error_pct, deep_error_pct, deep_ready_fell | 122 / 165 / 101 s |
-| startup | 10 us VDD ramp from 0 V, VDDL off, 300 us | settle_us, final_error_pct | 19 / 22 / 12 s |
-| startup_forced | core clamped at zero current at steady VDD, released at 5 us | error_pct | 18 / 33 / 16 s |
-| startup_slow | 10 ms VDD ramp, 11 ms | error_pct | 68 / 81 / 54 s |
-| iq | transient after start-up, comparator clock stopped | supply_ua | 15 s (tt only) |
-| loop | .ac with the loop probe `Vloop` in the core | gain_margin_db | 2 / 5 / 1 s |
-| psrr | .ac of VDD at code 16 | psrr_1khz_db | 1 / 2 / 1 s |
+| codes | DC sweep of the tap index over the 32 codes; also with rsil and rhigh apart | step_max_pct, step_min_pct, cover_margin_pct | 8 / 67 / 4 s |
+| trim | command (`benches/trim.py`): nearest code at 27 C, 3.3 V, then -40 to 125 C in 15 C steps at 2.97, 3.3 and 3.63 V | deviation_pct, cover_margin_pct, untrimmed_*, code | 29 / 25 / 23 s, 31 s a mismatch sample |
+| line | DC sweep of VDD 2.97 to 3.63 V at codes 0, 16, 31 | shift_pct | 11 / 11 / 12 s |
+| search | whole circuit, trim logic under d_cosim (Verilator), 5-bit search against VTEST = 0.890 V, 52 us | error_pct, code, kick_mv | 203 / 233 / 172 s, 173 s a mismatch sample |
+| search_range | two searches, VTEST 20% below and 20% above the target | range_low, range_high | 341 / 412 / 323 s |
+| brownout | field load of code 5, VDD dips to 2.0 V and then to 0.3 V for 20 us each with VDDL up | loaded_error_pct, error_pct, deep_error_pct, deep_ready_fell | 218 / 243 / 177 s |
+| startup | 10 us VDD ramp from 0 V, VDDL off, 300 us | settle_us, final_error_pct | 20 / 21 / 18 s |
+| startup_forced | core clamped at zero current at steady VDD, released at 5 us | error_pct | 19 / 19 / 14 s |
+| startup_slow | 10 ms VDD ramp, 11 ms | error_pct | 69 / 81 / 67 s |
+| iq | transient after start-up, comparator clock stopped | supply_ua | 24 s (tt only) |
+| loop | .ac of the core with the probe `Vloop` between NG and the M4 gate, in the bench's own top | gain_margin_db | 2 / 3 / 1 s |
+| psrr | .ac of VDD at code 16 | psrr_1khz_db | 2 / 3 / 1 s |
 | noise | .noise at code 16, 10 Hz to 100 kHz | output_uv | 2 / 2 / 1 s |
+| headroom | command (`benches/headroom.py`): operating points at 2.97 V at taps 0 and 62, comparator enabled, VTEST following VREF; VDS - VDSsat of every hv MOS of the core and of the preamplifier | headroom_mv, worst device named in the log | 7 / 7 / 3 s |
+| rules | command (`benches/rules.py`): the kit's rules LU.b and wide-metal spacing measured on both drawn GDS by `benches/rules_measure.py` | lu_b_violations, wide_space_violations | 2 s |
 | reset | command (`benches/reset.py`): the trim logic in Icarus, outputs after reset | unknown_outputs | under 1 s |
 
-The whole `signoff run` took 13 minutes of wall time and 82 CPU minutes on 8 cores, with 20 mismatch samples each of `search` and `trim`. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current.
+The whole `make test` took 19 minutes of wall time and 121 CPU minutes on 8 cores, with 20 mismatch samples each of `search` and `trim`; `signoff/vref.toml` alone took 18 minutes. The drawn blocks' configurations take under two minutes. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core.
 
 ## Files
 

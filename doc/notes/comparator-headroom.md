@@ -22,3 +22,5 @@ The crossings then showed the other side of the same budget. With ff transistors
 | 104 kOhm | 168 mV (cascode) | 0.47 mV | 0.06 mV |
 
 Runs: `signoff sim` of `headroom` and `search` with `benches/dev/crossings.toml` and the comparator variant, extracted core and ladder.
+
+The lower gain has a cost. The latch's offset is divided by less, and the latch pair, whose gates now sit lower, runs at a larger overdrive. Over the 20 mismatch samples of `search` the worst error rose to 0.70% (`make test` on commit 2c1ccf1; the first landing's worst was 0.38%), still within the 1.5% row. Sample 18 shows it: with the same mismatch draw, the search picks code 17 (0.70%) with 104 kOhm loads and code 16 (0.25%) with 148 kOhm loads, so the comparator's offset there is more than half a step. A 126 kOhm load keeps only 89 mV of cascode margin with ff transistors and wcs resistors, so no load value gives both the gain of 10 and the 100 mV of headroom; a larger gain at low output voltage would need a different preamplifier load, such as a current-source load with common-mode feedback.

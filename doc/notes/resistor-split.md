@@ -36,3 +36,26 @@ Runs of `signoff sim signoff/vref.toml codes` and `trim` (schematic, `--samples 
 | tt, 20 mismatch samples | kit typical | | | 5.40 to 6.40% | 0.98 to 1.15% |
 
 trim_step_split is met at every corner (0.565% at fast_hot). The cost is coverage: 1.25% is left at fast_hot and 1.92% at slow_cold, against 2.25% and 3.25% before, and the worst trimmed accuracy rose from 0.95% to 1.30% because the shorter units carry a larger share of contact resistance, whose TC differs from the rhigh body's. The crossings of the resistors against the transistors are recorded in `doc/crossings.md`.
+
+Attempt 1 did not hold at the crossings of the resistors against the transistors. With the core and the ladder extracted, trim coverage with ff transistors and wcs resistors was -0.18%, and with ss transistors and bcs resistors 0.25% (`signoff sim benches/dev/crossings.toml trim`), so a fast part with high-ohmic resistors could not be trimmed to the chosen VREF.
+
+## Attempt 2: graded segments
+
+Both units of segment k are now 1.00441^k times the resistance of segment 0 (unit lengths from 0.610 to 0.715 um on the 5 nm grid, `circuits/gen_ladder.py`), so every step is the same share of VREF: at tt the steps run from 0.438% to 0.441% instead of 0.381% to 0.430%. For the same largest step the span grows by the 7% that the uniform segments wasted at the top codes, and the mean step was raised 9%, which brings the split step at fast_hot to 0.581%. The base lost one rhigh unit (34 rsil and 48 rhigh) to centre the crossings. The layout draws each trim unit at its own length from `layout/vref_ladder_sizes.tcl`, which the generator writes with the netlist; the lengths of the extracted units equal the schematic's, unit by unit.
+
+From `make test` on commit 2c1ccf1 (core and ladder extracted) and `make crossings`:
+
+| case | step max | step min | trim coverage | trimmed accuracy |
+|---|---|---|---|---|
+| tt | 0.441% | 0.438% | 6.63% | 1.01% |
+| tt, rhigh 1700, rsil 6.02 | 0.532% | 0.520% | | |
+| tt, rhigh 1020, rsil 7.98 | | | 3.94% (codes) | |
+| slow_cold | 0.477% | 0.354% | 2.60% | 0.65% |
+| slow_cold, rhigh 1700, rsil 6.02 | 0.514% | 0.418% | | |
+| fast_hot | 0.432% | 0.427% | 1.57% | 1.30% |
+| fast_hot, rhigh 1700, rsil 6.02 | 0.581% | 0.562% | | |
+| ss with bcs resistors (project row trim_coverage_ss_bcs) | | | 0.56% | |
+| ff with wcs resistors (project row trim_coverage_ff_wcs) | | | 0.63% | |
+| tt, 20 mismatch samples | | | 5.75 to 6.99% | 0.95 to 1.15% |
+
+Every step, split and coverage row is met, at the corners, at the crossings and over the mismatch run. The margins are thin in two places: the split step at fast_hot keeps 0.019% below 0.6%, and the crossings of the resistors against the transistors keep about 0.6% of coverage, less than the 0.9% that the mismatch run takes off at tt (6.63% nominal, 5.75% worst). A part at those crossings with a three-sigma mismatch could fall outside the codes, which RANGE reports at the tester. VREF(k) is now a table of taps; the model must take the tap resistances from the ladder's netlist.
