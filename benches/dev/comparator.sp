@@ -9,7 +9,9 @@ Vpad vpad 0 {vdd}
 Vload vddload 0 {vdd_logic}
 
 * CORE STAND-IN FOR THE MIRROR GATE
-Xpg pg pg vpad vpad sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* A diode of the core's mirror size, so each tail device copies one branch
+* current as it does on the chip.
+Xpg pg pg vpad vpad sg13_hv_pmos w=30u l=4.7u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 Ipg pg 0 3.5u
 
 * TESTER VOLTAGE THROUGH THE PAD

@@ -26,6 +26,7 @@ BENCHES = {
     "headroom": PROCESS,
     "search": PROCESS + SKEWED,
     "level_shifter": PROCESS + SKEWED,
+    "comparator": PROCESS + SKEWED,
 }
 CORNERS = {
     "ss_cold_low": "ss, -40 C, 2.97 V, resistors typical",
