@@ -48,7 +48,6 @@ build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
 
 build/layout/vref_ladder.gds: layout/vref_ladder_sizes.tcl
 
-
 # EXTRACTED NETLISTS FOR THE WHOLE-CIRCUIT BENCHES
 # signoff extracts each drawn block (C only); ground_coupling.py lumps the
 # coupling capacitors to ground, which keeps the long transients of
@@ -56,7 +55,7 @@ build/layout/vref_ladder.gds: layout/vref_ladder_sizes.tcl
 # simulate Magic's netlist as it is.
 extracted: $(addprefix build/extracted/,$(addsuffix _grounded.spice,$(DRAWN)))
 
-build/extracted/%_grounded.spice: build/layout/%.gds layout/ground_coupling.py
+build/extracted/%_grounded.spice: build/layout/%.gds circuits/%.sp layout/ground_coupling.py
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) layout/ground_coupling.py build/extracted/$*.spice $@
 
@@ -74,7 +73,9 @@ trim: all
 
 # SIGN-OFF AND TESTS
 signoff: all
-	$(SIGNOFF) run signoff/vref.toml
+	for config in signoff/vref.toml signoff/vref_core.toml signoff/vref_ladder.toml; do \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -97,6 +97,9 @@ def judged_devices(netlist):
 def margins(judged, figures, taps, supply):
     """(margin in mV, tap, path, drain, gate, source) of every judged device, least first."""
     result = []
+    levels = [figures.get(f"t{tap}_vref_v", 0) for tap in taps]
+    if any(high < 1.05 * low for low, high in zip(levels, levels[1:])):
+        raise ValueError(f"VREF at taps {taps} reads {levels}: the taps were not selected")
     for tap in taps:
         if figures.get(f"t{tap}_enable_v", 0) < 0.9 * supply:
             raise ValueError(f"the comparator enable is not high at tap {tap}")

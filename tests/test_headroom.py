@@ -37,7 +37,7 @@ class MarginTest(unittest.TestCase):
               ("xcomparator.XM2", "DN", "INN", "TAIL", "sg13_hv_pmos")]
 
     def figures(self, low, high):
-        return {"t0_enable_v": 2.97, "t62_enable_v": 2.97,
+        return {"t0_enable_v": 2.97, "t62_enable_v": 2.97, "t0_vref_v": 0.83, "t62_vref_v": 0.95,
                 "t0_h0": 0.20, "t0_h1": low, "t62_h0": 0.20, "t62_h1": high}
 
     def test_least_margin_in_mv(self):
@@ -58,6 +58,12 @@ class MarginTest(unittest.TestCase):
     def test_missing_margin_fails(self):
         figures = self.figures(0.046, 0.300)
         del figures["t62_h1"]
+        with self.assertRaises(ValueError):
+            headroom.margins(self.JUDGED, figures, (0, 62), 2.97)
+
+    def test_taps_not_selected_fails(self):
+        figures = self.figures(0.046, 0.300)
+        figures["t62_vref_v"] = figures["t0_vref_v"]
         with self.assertRaises(ValueError):
             headroom.margins(self.JUDGED, figures, (0, 62), 2.97)
 
