@@ -1,8 +1,3 @@
-# STALE OUTPUT
-# Magic exits 0 after a Tcl error in batch, so the last GDS is removed before
-# anything can fail, and resistor_layers.py then finds none to convert.
-file delete build/layout/vref_ladder_magic.gds
-
 # SIZES AND COUNTS
 source layout/vref_ladder_sizes.tcl   ;# base counts and trim lengths, from circuits/gen_ladder.py
 set rsil_w 1.0
