@@ -17,7 +17,7 @@ The netlists are those that `signoff/vref.toml` names (drawn blocks extracted, t
 | fs_cold_low | fs, -40 C, 2.97 V, VDDL 1.08 V |
 | fs_hot_low | fs, 125 C, 2.97 V, VDDL 1.08 V |
 
-72 runs, 9 with a missed row or a failure.
+72 runs, 0 with a missed row or a failure.
 
 | bench | corner | printed |
 |---|---|---|
@@ -83,13 +83,13 @@ The netlists are those that `signoff/vref.toml` names (drawn blocks extracted, t
 | level_shifter | sf_hot_low | level_shifter sf_hot_low: q_preset=2.8114e-07, qb_preset=2.97, supply=2.97, logic=1.08, set_q=8.7007e-10, set_qb=4.0531e-09, clr_q=4.3359e-09, clr_qb=8.9755e-10, delay_set_ns=4.0531, delay_clr_ns=4.3359, idle_high=-1.1177e-09, idle_low=-1.1799e-09, idle_na=1.1799, q_hold=2.97, qb_hold=2.8113e-07, q_return=2.97, q_preset_again=2.8136e-07, qb_preset_again=2.97<br>row level_shifter_set, met on the schematic: 4.05313 ns (at most 50) at sf_hot_low<br>row level_shifter_clear, met on the schematic: 4.33589 ns (at most 50) at sf_hot_low |
 | level_shifter | fs_cold_low | level_shifter fs_cold_low: q_preset=2.5609e-12, qb_preset=2.97, supply=2.97, logic=1.08, set_q=5.8871e-10, set_qb=2.4246e-09, clr_q=2.7203e-09, clr_qb=6.0595e-10, delay_set_ns=2.4246, delay_clr_ns=2.7203, idle_high=-1.3199e-10, idle_low=-4.9881e-11, idle_na=0.13199, q_hold=2.97, qb_hold=2.5547e-12, q_return=2.97, q_preset_again=1.0943e-11, qb_preset_again=2.97<br>row level_shifter_set, met on the schematic: 2.42456 ns (at most 50) at fs_cold_low<br>row level_shifter_clear, met on the schematic: 2.72028 ns (at most 50) at fs_cold_low |
 | level_shifter | fs_hot_low | level_shifter fs_hot_low: q_preset=1.0264e-07, qb_preset=2.97, supply=2.97, logic=1.08, set_q=7.7985e-10, set_qb=4.2295e-09, clr_q=4.2507e-09, clr_qb=7.9403e-10, delay_set_ns=4.2295, delay_clr_ns=4.2507, idle_high=-5.3652e-09, idle_low=-5.5723e-09, idle_na=5.5723, q_hold=2.97, qb_hold=1.0265e-07, q_return=2.97, q_preset_again=1.0305e-07, qb_preset_again=2.97<br>row level_shifter_set, met on the schematic: 4.22948 ns (at most 50) at fs_hot_low<br>row level_shifter_clear, met on the schematic: 4.2507 ns (at most 50) at fs_hot_low |
-| comparator | ss_cold_low | comparator ss_cold_low: balance=1, preamp_offset_mv=0, idle_vdd=-4.2362e-10, idle_vddl=-3.5051e-12, enabled_vdd=-6.5694e-06, enabled_vddl=-1.1041e-12, idle_ua=0.00042712, enabled_ua=6.5694, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=4.6667e-09..1.08, held=4.6667e-09..1.08, crossing=3.0313e-06..1.303e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0181, valid_ns=31.259<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ss_cold_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ss_cold_low<br>row comparator_kick, not measured: kick_mv is 0.0181 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["kick_mv"] |
-| comparator | ff_hot_low | comparator ff_hot_low: balance=1, preamp_offset_mv=0, idle_vdd=-2.6768e-09, idle_vddl=-3.023e-09, enabled_vdd=-6.7229e-06, enabled_vddl=-1.2888e-08, idle_ua=0.0056998, enabled_ua=6.7358, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=2.5343e-05..1.08, held=2.5343e-05..1.08, crossing=3.0518e-06..1.3049e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0183, valid_ns=51.765<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ff_hot_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ff_hot_low<br>row comparator_kick, not measured: kick_mv is 0.0183 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["kick_mv"] |
-| comparator | ss_hot_low | comparator ss_hot_low: balance=1, preamp_offset_mv=0, idle_vdd=-1.389e-09, idle_vddl=-8.2114e-11, enabled_vdd=-6.593e-06, enabled_vddl=-3.9679e-10, idle_ua=0.0014712, enabled_ua=6.5934, settled=1..1, highest=1..1, lowest=0.99999..0.99999, decided=9.1167e-07..1.08, held=9.1167e-07..1.08, crossing=3.0556e-06..1.3049e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0143, valid_ns=55.644<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ss_hot_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ss_hot_low<br>row comparator_kick, not measured: kick_mv is 0.0143 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["kick_mv"] |
-| comparator | ff_cold_high | comparator ff_cold_high: balance=1, preamp_offset_mv=0, idle_vdd=-3.5319e-10, idle_vddl=-1.1349e-10, enabled_vdd=-6.7646e-06, enabled_vddl=-7.6e-11, idle_ua=0.00046668, enabled_ua=6.7647, settled=1..1, highest=1..1, lowest=0.99998..0.99998, decided=1.003e-07..1.32, held=1.003e-07..1.32, crossing=3.0243e-06..1.3024e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.026, valid_ns=24.345<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ff_cold_high<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ff_cold_high<br>row comparator_kick, not measured: kick_mv is 0.026 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["kick_mv"] |
-| comparator | ss_passives_fast | comparator ss_passives_fast: balance=1, preamp_offset_mv=0, idle_vdd=-4.2607e-10, idle_vddl=-3.5051e-12, enabled_vdd=-6.5694e-06, enabled_vddl=-1.1041e-12, idle_ua=0.00042958, enabled_ua=6.5694, settled=1..1, highest=1..1, lowest=0.99997..0.99998, decided=4.6667e-09..1.08, held=4.6667e-09..1.08, crossing=3.0343e-06..1.3032e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0253, valid_ns=34.297<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ss_passives_fast<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ss_passives_fast<br>row comparator_kick, not measured: kick_mv is 0.0253 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["kick_mv"] |
+| comparator | ss_cold_low | comparator ss_cold_low: balance=1, preamp_offset_mv=0, idle_vdd=-4.2362e-10, idle_vddl=-3.5051e-12, enabled_vdd=-6.5694e-06, enabled_vddl=-1.1041e-12, idle_ua=0.00042712, enabled_ua=6.5694, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=4.6667e-09..1.08, held=4.6667e-09..1.08, crossing=3.0313e-06..1.303e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0181, valid_ns=31.259<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ss_cold_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ss_cold_low<br>row comparator_kick, met on the schematic: 0.0181 mV (at most 1) at ss_cold_low |
+| comparator | ff_hot_low | comparator ff_hot_low: balance=1, preamp_offset_mv=0, idle_vdd=-2.6768e-09, idle_vddl=-3.023e-09, enabled_vdd=-6.7229e-06, enabled_vddl=-1.2888e-08, idle_ua=0.0056998, enabled_ua=6.7358, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=2.5343e-05..1.08, held=2.5343e-05..1.08, crossing=3.0518e-06..1.3049e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0183, valid_ns=51.765<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ff_hot_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ff_hot_low<br>row comparator_kick, met on the schematic: 0.0183 mV (at most 1) at ff_hot_low |
+| comparator | ss_hot_low | comparator ss_hot_low: balance=1, preamp_offset_mv=0, idle_vdd=-1.389e-09, idle_vddl=-8.2114e-11, enabled_vdd=-6.593e-06, enabled_vddl=-3.9679e-10, idle_ua=0.0014712, enabled_ua=6.5934, settled=1..1, highest=1..1, lowest=0.99999..0.99999, decided=9.1167e-07..1.08, held=9.1167e-07..1.08, crossing=3.0556e-06..1.3049e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0143, valid_ns=55.644<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ss_hot_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ss_hot_low<br>row comparator_kick, met on the schematic: 0.0143 mV (at most 1) at ss_hot_low |
+| comparator | ff_cold_high | comparator ff_cold_high: balance=1, preamp_offset_mv=0, idle_vdd=-3.5319e-10, idle_vddl=-1.1349e-10, enabled_vdd=-6.7646e-06, enabled_vddl=-7.6e-11, idle_ua=0.00046668, enabled_ua=6.7647, settled=1..1, highest=1..1, lowest=0.99998..0.99998, decided=1.003e-07..1.32, held=1.003e-07..1.32, crossing=3.0243e-06..1.3024e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.026, valid_ns=24.345<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ff_cold_high<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ff_cold_high<br>row comparator_kick, met on the schematic: 0.026 mV (at most 1) at ff_cold_high |
+| comparator | ss_passives_fast | comparator ss_passives_fast: balance=1, preamp_offset_mv=0, idle_vdd=-4.2607e-10, idle_vddl=-3.5051e-12, enabled_vdd=-6.5694e-06, enabled_vddl=-1.1041e-12, idle_ua=0.00042958, enabled_ua=6.5694, settled=1..1, highest=1..1, lowest=0.99997..0.99998, decided=4.6667e-09..1.08, held=4.6667e-09..1.08, crossing=3.0343e-06..1.3032e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0253, valid_ns=34.297<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ss_passives_fast<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ss_passives_fast<br>row comparator_kick, met on the schematic: 0.0253 mV (at most 1) at ss_passives_fast |
 | comparator | ff_passives_slow | comparator ff_passives_slow: balance=1, preamp_offset_mv=0, idle_vdd=-3.0846e-09, idle_vddl=-3.6098e-09, enabled_vdd=-6.7737e-06, enabled_vddl=-1.5317e-08, idle_ua=0.0066945, enabled_ua=6.789, settled=1..1, highest=1.0001..1.0001, lowest=0.99997..0.99998, decided=2.3984e-05..1.32, held=2.3984e-05..1.32, crossing=3.0413e-06..1.3039e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.132, valid_ns=41.308<br>row comparator_1mv, met on the schematic: 4 (at least 4) at ff_passives_slow<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at ff_passives_slow<br>row comparator_kick, met on the schematic: 0.132 mV (at most 1) at ff_passives_slow |
-| comparator | sf_cold_low | comparator sf_cold_low: balance=1, preamp_offset_mv=0, idle_vdd=-3.7545e-10, idle_vddl=-1.5826e-11, enabled_vdd=-6.6911e-06, enabled_vddl=-6.474e-12, idle_ua=0.00039127, enabled_ua=6.6911, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=2.8289e-08..1.08, held=2.8289e-08..1.08, crossing=3.0285e-06..1.3027e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.016, valid_ns=28.53<br>row comparator_1mv, met on the schematic: 4 (at least 4) at sf_cold_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at sf_cold_low<br>row comparator_kick, not measured: kick_mv is 0.016 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["kick_mv"] |
-| comparator | sf_hot_low | comparator sf_hot_low: balance=1, preamp_offset_mv=0, idle_vdd=-1.746e-09, idle_vddl=-2.6277e-10, enabled_vdd=-6.7008e-06, enabled_vddl=-5.5918e-09, idle_ua=0.0020088, enabled_ua=6.7064, settled=1..1, highest=1..1, lowest=0.99999..0.99999, decided=1.2295e-05..1.08, held=1.2295e-05..1.08, crossing=3.0532e-06..1.3049e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.016, valid_ns=53.219<br>row comparator_1mv, met on the schematic: 4 (at least 4) at sf_hot_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at sf_hot_low<br>row comparator_kick, not measured: kick_mv is 0.016 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["kick_mv"] |
-| comparator | fs_cold_low | comparator fs_cold_low: balance=1, preamp_offset_mv=0, idle_vdd=-4.0756e-10, idle_vddl=-1.3843e-11, enabled_vdd=-6.6218e-06, enabled_vddl=-7.8861e-12, idle_ua=0.0004214, enabled_ua=6.6218, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=1.2394e-08..1.08, held=1.2394e-08..1.08, crossing=3.0295e-06..1.3028e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0165, valid_ns=29.512<br>row comparator_1mv, met on the schematic: 4 (at least 4) at fs_cold_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at fs_cold_low<br>row comparator_kick, not measured: kick_mv is 0.0165 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["kick_mv"] |
-| comparator | fs_hot_low | comparator fs_hot_low: balance=1, preamp_offset_mv=0, idle_vdd=-1.7231e-09, idle_vddl=-1.4036e-09, enabled_vdd=-6.6397e-06, enabled_vddl=-9.9508e-10, idle_ua=0.0031267, enabled_ua=6.6407, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=1.9406e-06..1.08, held=1.9406e-06..1.08, crossing=3.0537e-06..1.3048e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.016, valid_ns=53.656<br>row comparator_1mv, met on the schematic: 4 (at least 4) at fs_hot_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at fs_hot_low<br>row comparator_kick, not measured: kick_mv is 0.016 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["kick_mv"] |
+| comparator | sf_cold_low | comparator sf_cold_low: balance=1, preamp_offset_mv=0, idle_vdd=-3.7545e-10, idle_vddl=-1.5826e-11, enabled_vdd=-6.6911e-06, enabled_vddl=-6.474e-12, idle_ua=0.00039127, enabled_ua=6.6911, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=2.8289e-08..1.08, held=2.8289e-08..1.08, crossing=3.0285e-06..1.3027e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.016, valid_ns=28.53<br>row comparator_1mv, met on the schematic: 4 (at least 4) at sf_cold_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at sf_cold_low<br>row comparator_kick, met on the schematic: 0.016 mV (at most 1) at sf_cold_low |
+| comparator | sf_hot_low | comparator sf_hot_low: balance=1, preamp_offset_mv=0, idle_vdd=-1.746e-09, idle_vddl=-2.6277e-10, enabled_vdd=-6.7008e-06, enabled_vddl=-5.5918e-09, idle_ua=0.0020088, enabled_ua=6.7064, settled=1..1, highest=1..1, lowest=0.99999..0.99999, decided=1.2295e-05..1.08, held=1.2295e-05..1.08, crossing=3.0532e-06..1.3049e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.016, valid_ns=53.219<br>row comparator_1mv, met on the schematic: 4 (at least 4) at sf_hot_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at sf_hot_low<br>row comparator_kick, met on the schematic: 0.016 mV (at most 1) at sf_hot_low |
+| comparator | fs_cold_low | comparator fs_cold_low: balance=1, preamp_offset_mv=0, idle_vdd=-4.0756e-10, idle_vddl=-1.3843e-11, enabled_vdd=-6.6218e-06, enabled_vddl=-7.8861e-12, idle_ua=0.0004214, enabled_ua=6.6218, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=1.2394e-08..1.08, held=1.2394e-08..1.08, crossing=3.0295e-06..1.3028e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.0165, valid_ns=29.512<br>row comparator_1mv, met on the schematic: 4 (at least 4) at fs_cold_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at fs_cold_low<br>row comparator_kick, met on the schematic: 0.0165 mV (at most 1) at fs_cold_low |
+| comparator | fs_hot_low | comparator fs_hot_low: balance=1, preamp_offset_mv=0, idle_vdd=-1.7231e-09, idle_vddl=-1.4036e-09, enabled_vdd=-6.6397e-06, enabled_vddl=-9.9508e-10, idle_ua=0.0031267, enabled_ua=6.6407, settled=1..1, highest=1..1, lowest=0.99998..0.99999, decided=1.9406e-06..1.08, held=1.9406e-06..1.08, crossing=3.0537e-06..1.3048e-05, pass_1mv=4, pass_05mv=2, kick_mv=0.016, valid_ns=53.656<br>row comparator_1mv, met on the schematic: 4 (at least 4) at fs_hot_low<br>row comparator_half_mv, met on the schematic: 2 (at least 2) at fs_hot_low<br>row comparator_kick, met on the schematic: 0.016 mV (at most 1) at fs_hot_low |
