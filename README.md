@@ -22,7 +22,7 @@ An always-on, production-trimmed voltage reference for an SG13G2 automotive cont
 
 ## Results
 
-Every figure below is from one run of the README's test command, `make test`, on commit 2c1ccf1 in the working tree on 2026-12-25 (`build/signoff/*/spec/values.csv` of that run). The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
+Every figure below is from one run of the README's test command, `make test`, on commit 2c1ccf1 in the working tree on 2026-12-25 (`build/signoff/*/spec/values.csv` of that run). `.ci/run` on a clean clone of commit bdf006a, with HOME empty, gave the same `values.csv` to the last digit and ended `63 passed, 0 failed`. The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
 
 | row | limit | tt | slow_cold | fast_hot | netlist | status |
 |---|---|---|---|---|---|---|
@@ -173,7 +173,7 @@ Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with 
 | rules | command (`benches/rules.py`): the kit's rules LU.b and wide-metal spacing measured on both drawn GDS by `benches/rules_measure.py` | lu_b_violations, wide_space_violations | 2 s |
 | reset | command (`benches/reset.py`): the trim logic in Icarus, outputs after reset | unknown_outputs | under 1 s |
 
-The whole `make test` took 19 minutes of wall time and 121 CPU minutes on 8 cores, with 20 mismatch samples each of `search` and `trim`; `signoff/vref.toml` alone took 18 minutes. The drawn blocks' configurations take under two minutes. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core.
+The whole `make test` took 19 minutes of wall time and 121 CPU minutes on 8 cores, with 20 mismatch samples each of `search` and `trim`; `signoff/vref.toml` alone took 18 minutes. `.ci/run` on the clean clone took 20 minutes and 126 CPU minutes. The drawn blocks' configurations take under two minutes. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core.
 
 ## Files
 
