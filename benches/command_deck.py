@@ -27,8 +27,8 @@ def deck_header(title):
                          netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
 
 
-def simulate(bench, name, text):
-    """Write and run deck NAME; return its log. Any ngspice error fails the bench."""
+def simulate_figures(bench, name, text):
+    """Write and run deck NAME; return the figures it printed. Any ngspice error fails the bench."""
     work = Path(os.environ["SIGNOFF_DIR"])
     deck = work / f"{name}.sp"
     deck.write_text(text)
@@ -38,8 +38,4 @@ def simulate(bench, name, text):
     (work / f"{name}.log").write_text(log)
     if run.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
         raise SystemExit(f"{bench}: simulation {name} failed, see {name}.log")
-    return log
-
-
-def simulate_figures(bench, name, text):
-    return read_figures(simulate(bench, name, text))
+    return read_figures(run.stdout)
