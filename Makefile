@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 COSIM := build/cosim/vref_trim_cosim.so
 RTL   := rtl/vref_trim.sv rtl/vref_trim_cosim.sv
 
-.PHONY: all cosim ladder layout extracted layout-png trim signoff unit test blocks crossings clean
+.PHONY: all cosim ladder layout extracted layout-png trim signoff unit test blocks crossings clean \
+        flow model-params model-record datasheet-plots
 
 all: cosim ladder layout extracted
 
@@ -97,3 +98,30 @@ blocks: all
 # Outside CI. Writes doc/crossings.md, failures included.
 crossings: all
 	$(PYTHON) benches/dev/crossings.py
+
+# TRIM LOGIC THROUGH THE STOCK OPENROAD FLOW
+# The flow bench of signoff/vref.toml, alone; results in build/flow.
+flow:
+	$(PYTHON) benches/flow.py
+
+# MODEL PARAMETERS FOR THE LOGIC BENCH
+# The model bench's fit at tt, copied into tests/cases for the logic bench.
+model-params: all
+	$(SIGNOFF) sim signoff/vref.toml model --corner tt --samples 0 --out build/model-params
+	cp build/model-params/spec/model/tt/model_params.txt tests/cases/model_params_tt.txt
+
+# 1,000-PART MODEL RECORD
+# Outside CI. The model bench over the 20 fixed-seed mismatch samples at tt,
+# then 1,000 model parts trimmed by the trim logic; writes doc/model_record.md.
+model-record: all
+	$(SIGNOFF) sim benches/dev/record.toml model --corner tt --samples 20 -j 2 --out build/record/sim
+	$(PYTHON) benches/dev/model_record.py
+
+# DATASHEET CURVES
+# Outside CI. matplotlib is installed here when missing; the histogram needs
+# make model-record first.
+datasheet-plots: all
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(SIGNOFF) sim signoff/vref.toml trim --samples 0 --out build/datasheet/trim
+	$(SIGNOFF) sim signoff/vref.toml startup search --corner tt --samples 0 --out build/datasheet/tt
+	$(PYTHON) benches/dev/datasheet_plots.py

@@ -15,27 +15,19 @@ Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 
 .control
 set num_threads=1
-let shift = vector(3)
 let codes = vector(3)
 let codes[0] = 0
 let codes[1] = 16
 let codes[2] = 31
+set line_sweeps = ( )
 let i = 0
 while i < 3
   let t = 2 * codes[i]
   alter Vtap = $&t
   dc Vdd 2.97 3.63 0.01
-  let vnom = v(vref)[33]
-  let shift[i] = (vecmax(v(vref)) - vecmin(v(vref))) / vnom * 100
+  set line_sweeps = ( $line_sweeps $curplot )
   let i = i + 1
 end
-let shift0 = shift[0]
-let shift16 = shift[1]
-let shift31 = shift[2]
-let worst = vecmax(shift)
-echo "shift_code0_pct = $&shift0"
-echo "shift_code16_pct = $&shift16"
-echo "shift_code31_pct = $&shift31"
-echo "shift_pct = $&worst"
+.include benches/measure/line.sp
 .endc
 .end

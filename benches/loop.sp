@@ -54,12 +54,6 @@ ac dec 20 1 1g
 alter @vloop[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 1 1g
-let ratio = ac1.v(ng) - ac2.vloop#branch
-let loop_gain = ratio / (1 - ratio)
-let gain_peak = vecmax(abs(loop_gain))
-let gain_margin = -20 * log10(gain_peak)
-let gain_dc = real(loop_gain[0])
-echo "loop_gain_dc = $&gain_dc"
-echo "gain_margin_db = $&gain_margin"
+.include benches/measure/loop.sp
 .endc
 .end

@@ -25,55 +25,12 @@ Vcode0 code_in0 0 0
 .include benches/lib/transient.sp
 .control
 set num_threads=1
-let vl = vdd_logic / 2
-let vmid = vdd / 2
 save v(vref) v(vtest_source) v(xdut.clk) v(done) v(range) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 20n 52u 0 20n
 
-* RESULT, 4 us after DONE
-meas tran t_done when v(done)=$&vl rise=1
-let t_meas = t_done + 4u
-meas tran vref_final find v(vref) at=$&t_meas
-meas tran vtest_final find v(vtest_source) at=$&t_meas
-let error = abs(vref_final - vtest_final) / vtest_final * 100
-meas tran c4 find v(code4) at=$&t_meas
-meas tran c3 find v(code3) at=$&t_meas
-meas tran c2 find v(code2) at=$&t_meas
-meas tran c1 find v(code1) at=$&t_meas
-meas tran c0 find v(code0) at=$&t_meas
-meas tran rng find v(range) at=$&t_meas
-let result_code = 16 * (c4 gt vl) + 8 * (c3 gt vl) + 4 * (c2 gt vl) + 2 * (c1 gt vl) + (c0 gt vl)
-let range_flag = rng gt vl
+* CURVE FOR THE DATASHEET
+wrdata search_wave.txt v(vref) v(vtest_source) v(done)
 
-* KICK AT EACH DECISION
-* VREF 5 ns ahead of each comparator clock edge against its extremes in
-* the 300 ns that follow.
-let kick = 0
-let n = 1
-while n <= 5
-  meas tran t_edge when v(xdut.clk)=$&vmid rise=$&n
-  let t_before = t_edge - 5n
-  let t_after = t_edge + 300n
-  meas tran v_before find v(vref) at=$&t_before
-  meas tran v_high max v(vref) from=$&t_edge to=$&t_after
-  meas tran v_low min v(vref) from=$&t_edge to=$&t_after
-  let k_up = abs(v_high - v_before)
-  let k_down = abs(v_before - v_low)
-  if k_up gt kick
-    let kick = k_up
-  end
-  if k_down gt kick
-    let kick = k_down
-  end
-  let n = n + 1
-end
-let kick_mv = kick * 1000
-let t_done_us = t_done * 1e6
-echo "t_done_us = $&t_done_us"
-echo "vref_v = $&vref_final"
-echo "error_pct = $&error"
-echo "code = $&result_code"
-echo "range = $&range_flag"
-echo "kick_mv = $&kick_mv"
+.include benches/measure/search.sp
 .endc
 .end

@@ -27,20 +27,8 @@ Vcode0 code_in0 0 0
 .include benches/lib/transient.sp
 .control
 set num_threads=1
-let vl = vdd_logic / 2
-let vmid = vdd / 2
 save v(done) v(range) v(code4) v(code0)
 tran 20n 80u 0 20n
-
-meas tran t_low when v(done)=$&vl rise=1
-meas tran t_high when v(done)=$&vl rise=2
-let t_low_read = t_low + 1u
-let t_high_read = t_high + 1u
-meas tran rl find v(range) at=$&t_low_read
-meas tran rh find v(range) at=$&t_high_read
-let range_low = rl gt vl
-let range_high = rh gt vl
-echo "range_low = $&range_low"
-echo "range_high = $&range_high"
+.include benches/measure/search_range.sp
 .endc
 .end

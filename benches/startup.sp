@@ -19,27 +19,20 @@ Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 .include benches/lib/transient.sp
 .control
 set num_threads=1
-save v(vref)
+save v(vref) v(vdd)
 
 * CONDUCTING REFERENCE
 * The operating point, started from the conducting state, is the code-16
 * value. A run that ends elsewhere has stayed in the zero-current state.
 op
-let vref_conducting = v(vref)
 
 tran 50n 300u 0 200n
 
-* LAST ENTRY INTO 1% OF THE FINAL VALUE
-let vref_final = v(vref)[length(v(vref)) - 1]
-let outside = abs(v(vref) - vref_final) gt (0.01 * vref_final)
-let settle_us = vecmax(time * outside) * 1e6
-let final_error = abs(vref_final - op1.vref_conducting) / op1.vref_conducting * 100
-if op1.vref_conducting lt (0.8 * vref_target)
-  let final_error = 100
-end
-echo "vref_conducting_v = $&op1.vref_conducting"
-echo "vref_final_v = $&vref_final"
-echo "settle_us = $&settle_us"
-echo "final_error_pct = $&final_error"
+* CURVE FOR THE DATASHEET
+wrdata startup_wave.txt v(vdd) v(vref)
+
+set final_error_name = final_error_pct
+.include benches/measure/settle.sp
+.include benches/measure/startup_final.sp
 .endc
 .end

@@ -34,18 +34,9 @@ save v(vref)
 * The operating point, started from the conducting state, is the code-16
 * value. A run that ends elsewhere has stayed in the zero-current state.
 op
-let vref_conducting = v(vref)
 
 tran 50n 300u 0 200n
-
-* FINAL VALUE
-let vref_final = v(vref)[length(v(vref)) - 1]
-let final_error = abs(vref_final - op1.vref_conducting) / op1.vref_conducting * 100
-if op1.vref_conducting lt (0.8 * vref_target)
-  let final_error = 100
-end
-echo "vref_conducting_v = $&op1.vref_conducting"
-echo "vref_final_v = $&vref_final"
-echo "error_pct = $&final_error"
+set final_error_name = error_pct
+.include benches/measure/startup_final.sp
 .endc
 .end

@@ -229,3 +229,38 @@ Cases of the review of the first circuit
        the slow_cold search over five times slower
        (``doc/notes/extracted-cost.md``).
      - CI's time in the README's bench table
+
+Cases of the model and logic work
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The chosen VREF lies about 0.4 mV from the boundary between codes
+       15 and 16 at tt. A model that trims itself can pick the other code
+       and differ from the transistors by a whole step (4.1 to 4.6 mV)
+       while its equations are right.
+     - serious
+     - The ``model`` bench compares model and transistors at the code that
+       the transistors' trim chose, and at codes 0, 16 and 31, from -40 to
+       125 C at 2.97, 3.3 and 3.63 V. The model's own search serves only
+       the logic bench and the 1,000-part record.
+     - ``model`` (model_agreement at every corner); unit tests in
+       ``tests/test_model_bench.py``
+   * - L2
+     - TRIM fed an edge detector and the state machine straight from the
+       pin, so an edge near the clock could set the pending request and
+       clear DONE on different cycles. LOAD also reached the state machine
+       unsynchronised.
+     - serious
+     - Two-flop synchronisers on TRIM and LOAD; the request edge is taken
+       from the synchronised signal.
+     - ``logic`` (logic_bench); ``reset`` (logic_reset); ``search``,
+       ``search_range`` and ``brownout`` through d_cosim

@@ -34,21 +34,42 @@ module vref_trim (
   logic [5:0] tap;         // index driven into the ladder tree
   logic       have_code;
   logic       pending;
-  logic       trim_q;
   logic       ready_meta, ready_sync;
+  logic       trim_meta, trim_sync, trim_q;
+  logic       load_meta, load_sync;
+  logic [4:0] code_meta, code_sync;
+  logic       request;     // rising edge of the synchronised TRIM
   logic       searching;
   logic [4:0] last;
 
   assign searching = (state != IDLE);
+  assign request   = trim_sync && !trim_q;
 
-  // READY SYNCHRONISER
+  // INPUT SYNCHRONISERS
+  // CODE_IN must be steady while LOAD is high. It goes through the same two
+  // stages as LOAD, so the code taken while load_sync is high is the one
+  // that stood while LOAD was high.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ready_meta <= 1'b0;
       ready_sync <= 1'b0;
+      trim_meta  <= 1'b0;
+      trim_sync  <= 1'b0;
+      trim_q     <= 1'b0;
+      load_meta  <= 1'b0;
+      load_sync  <= 1'b0;
+      code_meta  <= 5'd0;
+      code_sync  <= 5'd0;
     end else begin
       ready_meta <= ready;
       ready_sync <= ready_meta;
+      trim_meta  <= trim;
+      trim_sync  <= trim_meta;
+      trim_q     <= trim_sync;
+      load_meta  <= load;
+      load_sync  <= load_meta;
+      code_meta  <= code_in;
+      code_sync  <= code_meta;
     end
   end
 
@@ -73,12 +94,10 @@ module vref_trim (
       code      <= 5'd16;
       have_code <= 1'b0;
       pending   <= 1'b0;
-      trim_q    <= 1'b0;
       done      <= 1'b0;
       range     <= 1'b0;
     end else begin
-      trim_q <= trim;
-      if (trim && !trim_q) begin
+      if (request) begin
         pending <= 1'b1;
         done    <= 1'b0;
         range   <= 1'b0;
@@ -86,10 +105,12 @@ module vref_trim (
 
       case (state)
         IDLE: begin
-          if (load) begin
-            code      <= code_in;
+          if (load_sync) begin
+            code      <= code_sync;
             have_code <= 1'b1;
-          end else if ((pending || (trim && !trim_q)) && ready_sync) begin
+            done      <= 1'b0;
+            range     <= 1'b0;
+          end else if ((pending || request) && ready_sync) begin
             state     <= BITS;
             phase     <= 2'd0;
             bit_index <= 3'd4;

@@ -1,0 +1,11 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design vref_trim
+create_clock -name clk -period 1000.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_max_delay\
+    -ignore_clock_latency\
+    -from [get_ports {ready}] 10.0000
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500

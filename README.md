@@ -89,8 +89,12 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPI
 | `make layout-png` | the layout pictures in `doc/img/` |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.md` (about 13 minutes on 8 cores) |
 | `make blocks` | the block benches of the first cut at tt |
+| `make flow` | the trim logic alone through the stock OpenROAD flow and OpenSTA (`benches/flow.py`), in `build/flow` |
+| `make model-params` | the model bench's fit at tt, copied to `tests/cases/model_params_tt.txt` for the logic bench |
+| `make model-record` | outside CI: the model bench over the 20 mismatch samples at tt, then 1,000 model parts trimmed by the trim logic, written to `doc/model_record.md` (about 12 minutes on 2 cores) |
+| `make datasheet-plots` | outside CI: the curves of `doc/datasheet.md` in `doc/img/`, after `make model-record`; it installs matplotlib from PyPI when missing |
 
-`.ci/run` installs what is missing (the klayout Python module among it) and calls `make test`.
+`.ci/run` installs what is missing (the klayout Python module among it) and calls `make test`. `PDK_ROOT` and `FLOW_HOME` must name the kit's folder and OpenROAD-flow-scripts' `flow` folder.
 
 ## Design
 
@@ -128,7 +132,7 @@ Units run north-south in both cells. Every N+ area outside a well has a substrat
 
 ### Trim logic
 
-`rtl/vref_trim.sv` keeps one code register. A search runs MSB first with four clock cycles a bit (drive the trial, two settling cycles, one comparator clock) and judges trial code c at the half-step tap c - 1/2, so it returns the nearest code. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span from code 0 to code 31. A search starts only while READY is high; a request made earlier waits, and a READY drop during a search abandons it and starts again once READY returns. The register is written by a search or by CODE_IN while LOAD is high, and is driven into the level shifters whenever READY is high, so a core restart that preset code 16 is overwritten within two cycles.
+`rtl/vref_trim.sv` keeps one code register. A search runs MSB first with four clock cycles a bit (drive the trial, two settling cycles, one comparator clock) and judges trial code c at the half-step tap c - 1/2, so it returns the nearest code. TRIM, LOAD and CODE_IN pass through two-flop synchronisers, as READY does, so a search starts on the third rising clock edge after TRIM rises and a field code is taken on the third edge after LOAD rises, with CODE_IN steady while LOAD is high. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span from code 0 to code 31. A search starts only while READY is high; a request made earlier waits, and a READY drop during a search abandons it and starts again once READY returns. The register is written by a search or by CODE_IN while LOAD is high (a field load also clears DONE and RANGE), and is driven into the level shifters whenever READY is high, so a core restart that preset code 16 is overwritten within two cycles.
 
 | port | dir | function |
 |---|---|---|
@@ -144,11 +148,11 @@ Units run north-south in both cells. Every N+ area outside a well has a substrat
 
 ### Tester procedure
 
-1. Power VDD and VDDL, hold rst_n low, then release it.
-2. Drive VTEST to the chosen VREF (0.890 V) through the probe and pad.
-3. Raise TRIM and wait for DONE (about 22 to 26 clock cycles at 1 MHz after READY).
-4. Reject the part if RANGE is high. Otherwise read CODE and program it into the part's code storage, which drives CODE_IN and LOAD in the field.
+The tester procedure and its timing are in `doc/datasheet.md`, with the pins, the electrical characteristics, the curves, the departures from the published circuit and the area.
 
+### Model
+
+`model/vref_model.sv` is a real-number model of the reference as the trim logic sees it: VREF = VGS(M8) + R2(tap) / R1 * n VT ln(24), each term with its own temperature law and VGS(M8) and the current with a supply term, the R2 taps as a table, the level shifters, and CMP with the comparator's offset. Its parameters are read from a file that the `model` bench fits to block runs of the extracted core and ladder, the start-up and the comparator at each corner (`benches/model.py`, `benches/model_fit.py`); it is never typed in. The logic bench runs the trim logic against it with the fit at tt (`tests/cases/model_params_tt.txt`, written by `make model-params`), and `make model-record` trims 1,000 model parts.
 
 ## Benches
 
@@ -171,9 +175,14 @@ Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with 
 | noise | .noise at code 16, 10 Hz to 100 kHz | output_uv | 2 / 2 / 1 s |
 | headroom | command (`benches/headroom.py`): operating points at 2.97 V at taps 0 and 62, comparator enabled, VTEST following VREF; VDS - VDSsat of every hv MOS of the core and of the preamplifier | headroom_mv, worst device named in the log | 7 / 7 / 3 s |
 | rules | command (`benches/rules.py`): the kit's rules LU.b and wide-metal spacing measured on both drawn GDS by `benches/rules_measure.py` | lu_b_violations, wide_space_violations | 2 s |
+| model | command (`benches/model.py`): block runs of the core with its start-up, the ladder, the comparator and two R1 units from -40 to 125 C at three supplies; the fit; the model in Icarus against the whole circuit at the trimmed code and codes 0, 16 and 31 | error_mv, step_max_pct, deviation_pct, the fitted parameters | 56 / 55 / 55 s (on 1 core outside CI) |
+| logic | command (`benches/logic.py`): the trim logic against the model in Icarus, 148 self-checking cases (every code, both sides of every half-step boundary, the ends and outside the span, field loads, TRIM before READY, READY drops at every bit, LOAD and reset during a search) | failures, cases | under 1 s |
+| flow | command (`benches/flow.py`): the stock OpenROAD flow on sg13g2_stdcell with `flow/config.mk` and `flow/vref_trim.sdc` (1 MHz, CORNERS = slow fast, 5% derate early and late), then OpenSTA once at each corner with its Liberty alone, the routed netlist and its SPEF | violations, setup and hold slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C), derate_pct | 111 s (on 2 cores outside CI) |
 | reset | command (`benches/reset.py`): the trim logic in Icarus, outputs after reset | unknown_outputs | under 1 s |
 
-The whole `make test` took 19 minutes of wall time and 121 CPU minutes on 8 cores, with 20 mismatch samples each of `search` and `trim`; `signoff/vref.toml` alone took 18 minutes. `.ci/run` on the clean clone took 20 minutes and 126 CPU minutes. The drawn blocks' configurations take under two minutes. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core.
+The whole `make test` took 19 minutes of wall time and 121 CPU minutes on 8 cores, with 20 mismatch samples each of `search` and `trim`; `signoff/vref.toml` alone took 18 minutes. `.ci/run` on the clean clone took 20 minutes and 126 CPU minutes. The drawn blocks' configurations take under two minutes. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core. The ladder fault `ladder_growth` (`tests/faults/ladder_growth.patch`, the segments' growth typed as 1.0441 a code instead of 1.00441 in the generator) rebuilds the ladder's netlist, layout and extraction and is caught by model_trim_step, which the model bench prints. The logic fault `logic_trial_tap` (`tests/faults/logic_trial_tap.patch`, trial code c judged at tap 2c instead of 2c - 1) is caught by logic_bench, and `reset_done_unreset` (DONE left out of the reset) by logic_reset.
+
+The figures written in the decks' `.control` blocks come from one shared copy of each measurement in `benches/measure/`, which the decks include and `tests/test_deck_measure.py` runs on small decks with known answers (`tests/cases/measure_*.sp`).
 
 ## Files
 
@@ -182,7 +191,9 @@ The whole `make test` took 19 minutes of wall time and 121 CPU minutes on 8 core
 | `circuits/` | one block a file as a SPICE subcircuit; `vref_ladder.sp` is generated by `gen_ladder.py`, and `vref_top.sp` joins the blocks for the benches |
 | `layout/` | the Magic Tcl scripts of the drawn blocks, `vref_ladder_sizes.tcl` (generated by `circuits/gen_ladder.py` with the netlist), `resistor_layers.py`, `ground_coupling.py` and `layout_png.py` |
 | `rtl/` | `vref_trim.sv`, the search and code hold, and `vref_trim_cosim.sv`, its one-vector wrapper for d_cosim |
-| `benches/` | the sign-off benches, their shared parts in `lib/`, and `dev/` with the block benches and the crossings run |
+| `model/` | `vref_model.sv`, the real-number model of the reference |
+| `flow/` | `config.mk`, `vref_trim.sdc`, `run.sh` and the flow's hook scripts for the stock OpenROAD flow |
+| `benches/` | the sign-off benches, their shared parts in `lib/`, the shared deck measurements in `measure/`, the testbenches of the logic and the model in `logic/` and `model/`, and `dev/` with the block benches, the crossings run, the 1,000-part record and the datasheet plots |
 | `signoff/` | `vref.toml` (the whole reference, kind models), `vref_core.toml` and `vref_ladder.toml` (the drawn blocks, kind analog), the locked limits and corners, and `pending` |
-| `doc/` | `design_review.rst`, `crossings.md` (generated by `make crossings`), the design notes in `notes/` and the layout pictures in `img/` |
+| `doc/` | `datasheet.md`, `design_review.rst`, `crossings.md` (generated by `make crossings`), `model_record.md` (generated by `make model-record`), the design notes in `notes/` and the pictures in `img/` |
 | `tests/` | unit tests, their inputs in `cases/`, planted faults in `faults/` |

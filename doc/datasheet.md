@@ -1,0 +1,134 @@
+# Shared-rail voltage reference on SG13G2: datasheet
+
+The reference is an op-amp-less MOS bandgap with no bipolar device, after the circuit of "A Bandgap Voltage Reference With Only MOS Transistors" (Section III). It runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C, from the moment the rail is up and before any regulator. A cascoded hv PMOS mirror feeds three branches: M4 and M5 force the two branch nodes equal, so the output current is I = n VT ln(24) / R1, set by the weak-inversion M6 (24 units) and M7 (one unit), and the output branch gives
+
+    VREF(k) = VGS(M8) + R2(k) / R1 * n VT ln(24)
+
+R2 is tapped at 32 codes by a tree of hv switches into the high-impedance VREF node, so no switch carries the reference current. The part is trimmed once on chip against a tester voltage by a 5-bit search with an hv StrongARM comparator, and the code is then held by hv level shifters from pins in the field.
+
+The chosen VREF is **0.890 V**. Every trim and search in the benches aims at it.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD | supply | 3.3 V | core, ladder, level shifters, comparator |
+| VDDL | supply | 1.2 V | trim logic and the logic side of the level shifters |
+| VSS | supply | | ground |
+| VREF | output | analog | reference, high impedance (drives a capacitive load such as 1 pF) |
+| VTEST | input | analog | tester voltage through the probe pad, used only during trim |
+| clk | input | 1.2 V | 1 MHz tester or system clock |
+| rst_n | input | 1.2 V | asynchronous reset, active low |
+| trim | input | 1.2 V | a rising edge requests a search |
+| load, code_in[4:0] | input | 1.2 V | field code and its strobe |
+| code[4:0] | output | 1.2 V | code held in the register |
+| done | output | 1.2 V | search finished |
+| range | output | 1.2 V | VTEST lay outside the span of codes 0 to 31 |
+| valid | output | 1.2 V | the level shifters hold the register's code |
+
+READY, CMP and the level-shifter drives (SET, CLR, clock and enable) run between the trim logic and the analog macro and are not pins of the IP.
+
+## Electrical characteristics
+
+Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.63 V, 125 C, bcs), and over the 20 fixed-seed mismatch samples at tt where a row asks for them. They come from the `make test` run named in the README's Results. "Extracted" means the core and the ladder simulated from their extracted layouts (C only, coupling lumped to ground) with the start-up, level shifters and comparator from their schematics.
+
+| row | limit | worst | at | source |
+|---|---|---|---|---|
+| trimmed_accuracy (%) | at most 3 | 1.295 | fast_hot | extracted |
+| line_regulation (%) | at most 1 | 0.0091 | slow_cold | extracted |
+| trim_step (%) | at most 0.6 | 0.477 | slow_cold | extracted |
+| trim_monotonic (%) | at least 0 | 0.354 | slow_cold | extracted |
+| trim_coverage (%) | at least 0 | 1.57 | fast_hot | extracted |
+| trim_coverage_mismatch (%) | at least 0 | 5.75 | tt, sample 17 | extracted |
+| function_typical (%) | at most 1.5 | 0.199 | tt | extracted, whole circuit with the logic under d_cosim |
+| search_accuracy (%) | at most 1.5 | 0.199 | tt | extracted, whole circuit |
+| search_accuracy_mismatch (%) | at most 1.5 | 0.701 | tt, sample 18 | extracted, whole circuit |
+| startup_settling (us) | at most 100 | 10.58 | slow_cold | extracted |
+| quiescent_current (uA) | at most 30 | 14.74 | tt | extracted |
+| loop_gain_margin (dB) | at least 6 | 8.43 | slow_cold | extracted |
+| model_agreement (mV) | at most 3 | 0.268 | tt | model against extracted |
+| logic_bench (failures) | at most 0 | 0 | | RTL against the model, Icarus |
+| logic_reset (unknown outputs) | at most 0 | 0 | | RTL, Icarus |
+| flow_violations | at most 0 | 0 | | routed trim logic, stock OpenROAD flow |
+| flow setup slack, slow and fast (ns) | at least 0 | 9.72 | slow | routed netlist and SPEF, OpenSTA |
+| flow hold slack, slow and fast (ns) | at least 0 | 0.146 | fast | routed netlist and SPEF, OpenSTA |
+| flow_derate (%) | at least 5 | 5 | | OpenSTA session |
+| psrr at 1 kHz (dB), stretch | at least 40 | 68.1 | slow_cold | extracted |
+| output_noise, 10 Hz to 100 kHz (uV rms), stretch | at most 50 | 74.0 (missed) | fast_hot | extracted, .noise |
+
+Printed without a limit: the untrimmed error at code 16 is -0.16% at tt, +4.42% at slow_cold and -4.87% at fast_hot, and the untrimmed deviation over temperature and supply is at most 1.15%.
+
+The model bench also gives the trim step over the whole temperature and supply range at every corner, which the `codes` bench sees only at the corner's own temperature: at most 0.444% (project row model_trim_step, at most 0.6%).
+
+## Curves
+
+VREF against temperature at 3.3 V at the trimmed code of each corner (`trim` bench, extracted):
+
+![VREF against temperature](img/vref_temperature.png)
+
+VREF against code at 27 C and 3.3 V (`trim` bench, extracted):
+
+![VREF against code](img/vref_codes.png)
+
+Start-up from zero current with a 10 us VDD ramp and VDDL off, at tt (`startup` bench, extracted):
+
+![Start-up](img/startup.png)
+
+One search at tt against VTEST = 0.890 V, with the trim logic under d_cosim (`search` bench, extracted):
+
+![Search](img/search.png)
+
+Trimmed code and trimmed accuracy of 1,000 model parts (`doc/model_record.md`, model):
+
+![Trim histogram](img/trim_histogram.png)
+
+The drawn core and ladder:
+
+![Core](img/vref_core.png)
+![Ladder](img/vref_ladder.png)
+
+The curves are made by `make datasheet-plots` (after `make model-record`) from the runs named in the README's Results.
+
+## Trim
+
+A search runs MSB first, four clock cycles a bit: the trial tap is driven, two cycles let VREF settle through the tree into the comparator's input, and one cycle clocks the comparator. Trial code c is judged at the half-step tap between codes c - 1 and c, so the search returns the code nearest VTEST. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span. TRIM, LOAD and CODE_IN pass two-flop synchronisers, as READY does. A search starts only while READY is high, and a READY drop during a search abandons it and starts again from the MSB once the core is back.
+
+### Tester procedure
+
+1. Power VDD and VDDL, hold rst_n low for at least three clock cycles, then release it. VREF is within 1% of its final value 10.6 us after a 10 us VDD ramp at the slowest corner, and READY follows the core.
+2. Drive VTEST to the chosen VREF (0.890 V) through the probe. The probe must not drive VTEST before VDD is up, because the pad's ESD diode would then feed the rail.
+3. Raise TRIM and hold it for at least two clock cycles. DONE rises 23 clock cycles after TRIM rises (27 when the result is code 0 or code 31), or after READY if TRIM came first.
+4. Reject the part if RANGE is high. Otherwise read CODE and program it into the part's code storage.
+5. In the field, drive the stored code on CODE_IN and raise LOAD for at least three clock cycles, with CODE_IN steady while LOAD is high. The code is taken on the third rising edge after LOAD rises, DONE and RANGE are cleared, and VALID rises once the level shifters hold it.
+
+| step | clock cycles at 1 MHz | time |
+|---|---|---|
+| reset | 3 | 3 us |
+| search, codes 1 to 30 | 23 | 23 us |
+| search, codes 0 and 31 | 27 | 27 us |
+| field load to VALID | 5 | 5 us |
+
+## Model
+
+`model/vref_model.sv` is a real-number SystemVerilog model of the reference as the trim logic sees it: VREF at each tap index from the equation above, with VGS(M8) quadratic in temperature and linear in supply, n and the R1 units each with their own temperature law, the R2 taps as a table with a temperature law for each tap, and CMP with the comparator's offset. The `model` bench fits its parameters at each corner to block simulations of the extracted core, start-up, ladder and comparator, then compares the model with the whole circuit from -40 to 125 C at 2.97, 3.3 and 3.63 V at the code that the transistors' trim chose and at codes 0, 16 and 31. The largest difference is 0.268 mV at tt, 0.154 mV at slow_cold and 0.097 mV at fast_hot.
+
+Over 1,000 model parts with the spread of the mismatch run at tt, every part trims within the span and within 3%: the trimmed accuracy is 1.02% on average and 1.15% at most, and the codes lie between 13 and 20 (`doc/model_record.md`).
+
+## Departures from the published circuit
+
+- The SG13G2 3.3 V hv devices replace the 1.8 V devices of the paper's 0.18 um process. With M6/M7 and M8 in weak inversion the temperature balance comes at 0.890 V rather than near 606 mV or 1 V, so that is the chosen VREF.
+- The mirror is cascoded and M4 has its own cascode, so the two branch nodes stay equal over a 0.66 V supply range. The paper's ±10% of 1.8 V is 0.36 V.
+- The published circuit relies on starting alone. A designed start-up leaves the zero-current state at every corner and drives READY.
+- R1 and the R2 base hold the same share of rsil and rhigh, so their ratio has no first-order temperature coefficient. The trim segments are rhigh alone and grow by 0.44% a code, so every step is the same share of VREF, nearly independent of temperature, and no larger than 0.6% with rsil and rhigh at opposite sheet limits. The paper mixes both resistor types in each trim resistor.
+- The taps feed a high-impedance node through a 6-level tree of hv switches, so no switch carries the reference current. Each segment has a half-step tap that only the search uses.
+- The paper picks its resistors by simulation for each corner. Here an on-chip comparator with a preamplifier and a successive-approximation search trim every part against a tester voltage.
+- The temperature range extends to 125 C.
+
+## Area
+
+| block | size | area | state |
+|---|---|---|---|
+| core (`vref_core`) | 96.1 x 329.1 um | 31,636 um2 | drawn, DRC clean, LVS match |
+| ladder and tap tree (`vref_ladder`) | 209.5 x 223.4 um | 46,804 um2 | drawn, DRC clean, LVS match |
+| trim logic (`vref_trim`) | | 12,155 um2 core area (21,475 um2 die) | placed and routed by the stock flow, 377 cells |
+| start-up, eight level shifters, comparator | | not drawn | schematic |
