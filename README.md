@@ -22,7 +22,7 @@ An always-on, production-trimmed voltage reference for an SG13G2 automotive cont
 
 ## Results
 
-Every figure below is from one run of the README's test command, `make test`, on commit 2c1ccf1 in the working tree on 2026-12-25 (`build/signoff/*/spec/values.csv` of that run). `.ci/run` on a clean clone of commit bdf006a, with HOME empty, gave the same `values.csv` to the last digit and ended `63 passed, 0 failed`. The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
+Every figure below is from one run of `.ci/run` (which calls the README's test command, `make test`) on a clean clone of commit 835bd36 with HOME empty, on 2026-12-25 (`build/signoff/*/spec/values.csv` of that run). It ended `167 passed, 0 failed` and SIGNOFF PASS for all three configurations, in 21 min 35 s of wall time on 8 cores. The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
 
 | row | limit | tt | slow_cold | fast_hot | netlist | status |
 |---|---|---|---|---|---|---|
@@ -42,8 +42,13 @@ Every figure below is from one run of the README's test command, `make test`, on
 | loop_gain_margin (dB) | at least 6 | 8.51 | 8.43 | 8.62 | core, ladder extracted | met |
 | psrr (dB), stretch | at least 40 | 69.6 | 68.1 | 70.2 | core, ladder extracted | met |
 | output_noise (uV rms), stretch | at most 50 | 68.9 | 65.6 | 74.0 | core, ladder extracted | missed (pending) |
-| model_agreement, logic_bench, flow rows | | | | | | not built (pending) |
+| model_agreement (mV) | at most 3 | 0.268 | 0.154 | 0.097 | model against core, ladder extracted | met |
+| logic_bench (failures of 148 cases) | at most 0 | 0 | | | RTL against the model, Icarus | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | RTL in Icarus | met |
+| flow_violations (routing and antenna) | at most 0 | 0 | | | trim logic, stock OpenROAD flow | met |
+| flow_setup_slow, flow_setup_fast (ns) | at least 0 | 9.72, 9.89 | | | routed netlist and SPEF, OpenSTA | met |
+| flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.498, 0.150 | | | routed netlist and SPEF, OpenSTA | met |
+| flow_derate (%) | at least 5 | 5 | | | OpenSTA session | met |
 
 Rows of the project's own (`signoff/vref.toml`), from the same run and netlists:
 
@@ -53,8 +58,8 @@ Rows of the project's own (`signoff/vref.toml`), from the same run and netlists:
 | search_range_low, search_range_high (RANGE raised) | at least 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | search_kick (mV) | at most 1 | 0.029 | 0.037 | 0.058 | met |
 | brownout_loaded (%) | at most 0.1 | 0.0002 | 0.0000 | 0.0000 | met |
-| brownout_recovery (%) | at most 0.1 | 0.0012 | 0.0000 | 0.0001 | met |
-| brownout_deep (%) | at most 0.1 | 0.0018 | 0.0000 | 0.0001 | met |
+| brownout_recovery (%) | at most 0.1 | 0.0011 | 0.0000 | 0.0003 | met |
+| brownout_deep (%) | at most 0.1 | 0.0018 | 0.0000 | 0.0003 | met |
 | brownout_deep_ready (READY fell) | at least 1 | 1 | 1 | 1 | met |
 | startup_final (%) | at most 1 | 0.0004 | 0.0001 | 0.0027 | met |
 | startup_forced (%) | at most 1 | 0.0001 | 0.0000 | 0.0027 | met |
@@ -66,6 +71,7 @@ Rows of the project's own (`signoff/vref.toml`), from the same run and netlists:
 | trim_coverage_ff_wcs (%), ff with rhigh 1700, rsil 7.98 | at least 0 | | | 0.63 | met |
 | headroom (mV), VDD 2.97 V | at least 100 | 153.5 | 120.9 | 123.7 | met |
 | rules_latchup, rules_wide_metal (violations in both drawn cells) | at most 0 | 0, 0 | | | met |
+| model_trim_step (%), from the model over -40 to 125 C and 2.97 to 3.63 V | at most 0.6 | 0.444 | 0.444 | 0.440 | met |
 
 The drawn blocks' own configurations, from the same run, simulate Magic's netlist with its coupling capacitance and end SIGNOFF PASS:
 
@@ -74,7 +80,7 @@ The drawn blocks' own configurations, from the same run, simulate Magic's netlis
 | `signoff/vref_core.toml` | 0 | match | core_loop_gain_margin (dB), at least 6 | 8.51 | 8.43 | 8.62 | 31,636 um2 |
 | `signoff/vref_ladder.toml` | 0 | match | ladder_monotonic (%), at least 0 | 0.437 | 0.365 | 0.427 | 46,804 um2 |
 
-The verdict of `signoff/vref.toml` in that run is SIGNOFF OPEN: every failed item stands in `signoff/pending`. The crossings of the specification's ranges (`doc/crossings.md`, `make crossings`) met every row there, with trim coverage down to 0.56% (ss with bcs resistors), the search kick up to 0.48 mV (ff, 125 C, wcs resistors) and headroom down to 107.6 mV.
+The verdict of `signoff/vref.toml` in that run is SIGNOFF PASS. The stretch row output_noise is missed and gates nothing; it stands in `signoff/pending` with its three attempts (`doc/notes/output-noise.md`). The crossings of the specification's ranges (`doc/crossings.md`, `make crossings`) met every row there, with trim coverage down to 0.56% (ss with bcs resistors), the search kick up to 0.48 mV (ff, 125 C, wcs resistors) and headroom down to 107.6 mV.
 
 ## Set-up and use
 
@@ -156,7 +162,7 @@ The tester procedure and its timing are in `doc/datasheet.md`, with the pins, th
 
 ## Benches
 
-Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with every block in transistors; logic levels reach the level shifters through kit `sg13g2_buf_1` cells. VTEST comes through `bench_pad` (1 kOhm, 2 pF of kit MIM, the kit's `diodevdd_2kv` and `diodevss_2kv`) and VREF carries 1 pF of kit MIM (`bench_load`). Each ngspice run has one thread. The times are the wall times of each single-thread run in the run named under Results, with eight runs sharing eight cores; they stand for the CPU time of a run.
+Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with every block in transistors; logic levels reach the level shifters through kit `sg13g2_buf_1` cells. VTEST comes through `bench_pad` (1 kOhm, 2 pF of kit MIM, the kit's `diodevdd_2kv` and `diodevss_2kv`) and VREF carries 1 pF of kit MIM (`bench_load`). Each ngspice run has one thread. The times are the wall times of each single-thread run in the `make test` run on commit 2c1ccf1, with eight runs sharing eight cores; they stand for the CPU time of a run.
 
 | bench | what it runs | figures | time a run (tt / slow_cold / fast_hot) |
 |---|---|---|---|
@@ -180,7 +186,7 @@ Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with 
 | flow | command (`benches/flow.py`): the stock OpenROAD flow on sg13g2_stdcell with `flow/config.mk` and `flow/vref_trim.sdc` (1 MHz, CORNERS = slow fast, 5% derate early and late), then OpenSTA once at each corner with its Liberty alone, the routed netlist and its SPEF | violations, setup and hold slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C), derate_pct | 111 s (on 2 cores outside CI) |
 | reset | command (`benches/reset.py`): the trim logic in Icarus, outputs after reset | unknown_outputs | under 1 s |
 
-The whole `make test` took 19 minutes of wall time and 121 CPU minutes on 8 cores, with 20 mismatch samples each of `search` and `trim`; `signoff/vref.toml` alone took 18 minutes. `.ci/run` on the clean clone took 20 minutes and 126 CPU minutes. The drawn blocks' configurations take under two minutes. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core. The ladder fault `ladder_growth` (`tests/faults/ladder_growth.patch`, the segments' growth typed as 1.0441 a code instead of 1.00441 in the generator) rebuilds the ladder's netlist, layout and extraction and is caught by model_trim_step, which the model bench prints. The logic fault `logic_trial_tap` (`tests/faults/logic_trial_tap.patch`, trial code c judged at tap 2c instead of 2c - 1) is caught by logic_bench, and `reset_done_unreset` (DONE left out of the reset) by logic_reset.
+The whole `.ci/run` took 21 min 35 s of wall time on 8 cores, with 20 mismatch samples each of `search` and `trim`: 18 min for the rows of `signoff/vref.toml` and 102 s for its four planted faults, then under two minutes for the drawn blocks' configurations. The bench times above are from that earlier run, except those of `model`, `logic` and `flow`, which were timed alone. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core. The ladder fault `ladder_growth` (`tests/faults/ladder_growth.patch`, the segments' growth typed as 1.0441 a code instead of 1.00441 in the generator) rebuilds the ladder's netlist, layout and extraction and is caught by model_trim_step, which the model bench prints. The logic fault `logic_trial_tap` (`tests/faults/logic_trial_tap.patch`, trial code c judged at tap 2c instead of 2c - 1) is caught by logic_bench, and `reset_done_unreset` (DONE left out of the reset) by logic_reset.
 
 The figures written in the decks' `.control` blocks come from one shared copy of each measurement in `benches/measure/`, which the decks include and `tests/test_deck_measure.py` runs on small decks with known answers (`tests/cases/measure_*.sp`).
 

@@ -30,7 +30,7 @@ READY, CMP and the level-shifter drives (SET, CLR, clock and enable) run between
 
 ## Electrical characteristics
 
-Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.63 V, 125 C, bcs), and over the 20 fixed-seed mismatch samples at tt where a row asks for them. They come from the `make test` run named in the README's Results. "Extracted" means the core and the ladder simulated from their extracted layouts (C only, coupling lumped to ground) with the start-up, level shifters and comparator from their schematics.
+Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.63 V, 125 C, bcs), and over the 20 fixed-seed mismatch samples at tt where a row asks for them. They come from the run of `.ci/run` on a clean clone of commit 835bd36 that the README's Results name. "Extracted" means the core and the ladder simulated from their extracted layouts (C only, coupling lumped to ground) with the start-up, level shifters and comparator from their schematics.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt
 | logic_reset (unknown outputs) | at most 0 | 0 | | RTL, Icarus |
 | flow_violations | at most 0 | 0 | | routed trim logic, stock OpenROAD flow |
 | flow setup slack, slow and fast (ns) | at least 0 | 9.72 | slow | routed netlist and SPEF, OpenSTA |
-| flow hold slack, slow and fast (ns) | at least 0 | 0.146 | fast | routed netlist and SPEF, OpenSTA |
+| flow hold slack, slow and fast (ns) | at least 0 | 0.150 | fast | routed netlist and SPEF, OpenSTA |
 | flow_derate (%) | at least 5 | 5 | | OpenSTA session |
 | psrr at 1 kHz (dB), stretch | at least 40 | 68.1 | slow_cold | extracted |
 | output_noise, 10 Hz to 100 kHz (uV rms), stretch | at most 50 | 74.0 (missed) | fast_hot | extracted, .noise |
@@ -87,7 +87,7 @@ The drawn core and ladder:
 ![Core](img/vref_core.png)
 ![Ladder](img/vref_ladder.png)
 
-The curves are made by `make datasheet-plots` (after `make model-record`) from the runs named in the README's Results.
+The curves were made by `make model-record` and `make datasheet-plots` on the sources of commit 835bd36 (their own `signoff sim` runs at the corners above, without mismatch samples); the figures behind them equal those of the sign-off run.
 
 ## Trim
 
