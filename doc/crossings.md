@@ -27,12 +27,12 @@ The netlists are those that `signoff/vref.toml` names (drawn blocks extracted, t
 | loop | ff_cold_high | loop ff_cold_high: loop_gain_dc=-0.38732, gain_margin_db=8.2386<br>row loop_gain_margin, met on the schematic: 8.23859 dB (at least 6) at ff_cold_high |
 | loop | ss_passives_fast | loop ss_passives_fast: loop_gain_dc=-0.38849, gain_margin_db=8.2125<br>row loop_gain_margin, met on the schematic: 8.21247 dB (at least 6) at ss_passives_fast |
 | loop | ff_passives_slow | loop ff_passives_slow: loop_gain_dc=-0.36393, gain_margin_db=8.7797<br>row loop_gain_margin, met on the schematic: 8.77967 dB (at least 6) at ff_passives_slow |
-| startup | ss_cold_low | startup ss_cold_low: vref_conducting_v=0.92671, vref_final_v=0.92671, settle_us=10.444, final_error_pct=9.3943e-05<br>row startup_settling, met on the schematic: 10.4437 us (at most 100) at ss_cold_low<br>row startup_final, met on the schematic: 9.39427e-05 % (at most 1) at ss_cold_low |
-| startup | ff_hot_low | startup ff_hot_low: vref_conducting_v=0.84779, vref_final_v=0.84779, settle_us=10.177, final_error_pct=3.0758e-07<br>row startup_settling, met on the schematic: 10.177 us (at most 100) at ff_hot_low<br>row startup_final, met on the schematic: 3.07578e-07 % (at most 1) at ff_hot_low |
-| startup | ss_hot_low | startup ss_hot_low: vref_conducting_v=0.9268, vref_final_v=0.9268, settle_us=10.328, final_error_pct=1.2511e-05<br>row startup_settling, met on the schematic: 10.3283 us (at most 100) at ss_hot_low<br>row startup_final, met on the schematic: 1.25106e-05 % (at most 1) at ss_hot_low |
-| startup | ff_cold_high | startup ff_cold_high: vref_conducting_v=0.83704, vref_final_v=0.83704, settle_us=10.168, final_error_pct=9.5388e-05<br>row startup_settling, met on the schematic: 10.1685 us (at most 100) at ff_cold_high<br>row startup_final, met on the schematic: 9.5388e-05 % (at most 1) at ff_cold_high |
-| startup | ss_passives_fast | startup ss_passives_fast: vref_conducting_v=0.93361, vref_final_v=0.93361, settle_us=10.189, final_error_pct=9.6269e-05<br>row startup_settling, met on the schematic: 10.1888 us (at most 100) at ss_passives_fast<br>row startup_final, met on the schematic: 9.62687e-05 % (at most 1) at ss_passives_fast |
-| startup | ff_passives_slow | startup ff_passives_slow: vref_conducting_v=0.83203, vref_final_v=0.83203, settle_us=10.482, final_error_pct=2.4488e-05<br>row startup_settling, met on the schematic: 10.4817 us (at most 100) at ff_passives_slow<br>row startup_final, met on the schematic: 2.44878e-05 % (at most 1) at ff_passives_slow |
+| startup | ss_cold_low | startup ss_cold_low: settle_us=10.444, vref_conducting_v=0.92671, vref_final_v=0.92671, final_error_pct=9.3943e-05<br>row startup_settling, met on the schematic: 10.4437 us (at most 100) at ss_cold_low<br>row startup_final, met on the schematic: 9.39427e-05 % (at most 1) at ss_cold_low |
+| startup | ff_hot_low | startup ff_hot_low: settle_us=10.177, vref_conducting_v=0.84779, vref_final_v=0.84779, final_error_pct=3.0758e-07<br>row startup_settling, met on the schematic: 10.177 us (at most 100) at ff_hot_low<br>row startup_final, met on the schematic: 3.07578e-07 % (at most 1) at ff_hot_low |
+| startup | ss_hot_low | startup ss_hot_low: settle_us=10.328, vref_conducting_v=0.9268, vref_final_v=0.9268, final_error_pct=1.2511e-05<br>row startup_settling, met on the schematic: 10.3283 us (at most 100) at ss_hot_low<br>row startup_final, met on the schematic: 1.25106e-05 % (at most 1) at ss_hot_low |
+| startup | ff_cold_high | startup ff_cold_high: settle_us=10.168, vref_conducting_v=0.83704, vref_final_v=0.83704, final_error_pct=9.5388e-05<br>row startup_settling, met on the schematic: 10.1685 us (at most 100) at ff_cold_high<br>row startup_final, met on the schematic: 9.5388e-05 % (at most 1) at ff_cold_high |
+| startup | ss_passives_fast | startup ss_passives_fast: settle_us=10.189, vref_conducting_v=0.93361, vref_final_v=0.93361, final_error_pct=9.6269e-05<br>row startup_settling, met on the schematic: 10.1888 us (at most 100) at ss_passives_fast<br>row startup_final, met on the schematic: 9.62687e-05 % (at most 1) at ss_passives_fast |
+| startup | ff_passives_slow | startup ff_passives_slow: settle_us=10.482, vref_conducting_v=0.83203, vref_final_v=0.83203, final_error_pct=2.4488e-05<br>row startup_settling, met on the schematic: 10.4817 us (at most 100) at ff_passives_slow<br>row startup_final, met on the schematic: 2.44878e-05 % (at most 1) at ff_passives_slow |
 | startup_forced | ss_cold_low | startup_forced ss_cold_low: vref_conducting_v=0.92671, vref_final_v=0.92671, error_pct=2.4128e-05<br>row startup_forced, met on the schematic: 2.41284e-05 % (at most 1) at ss_cold_low |
 | startup_forced | ff_hot_low | startup_forced ff_hot_low: vref_conducting_v=0.84766, vref_final_v=0.84766, error_pct=5.2915e-07<br>row startup_forced, met on the schematic: 5.29145e-07 % (at most 1) at ff_hot_low |
 | startup_forced | ss_hot_low | startup_forced ss_hot_low: vref_conducting_v=0.92677, vref_final_v=0.92678, error_pct=9.8447e-06<br>row startup_forced, met on the schematic: 9.84472e-06 % (at most 1) at ss_hot_low |
@@ -63,16 +63,16 @@ The netlists are those that `signoff/vref.toml` names (drawn blocks extracted, t
 | headroom | ff_cold_high | headroom ff_cold_high vdd=2.97: devices=82, headroom_mv=129.09<br>row headroom, met on the schematic: 129.09 mV (at least 100) at ff_cold_high vdd=2.97 |
 | headroom | ss_passives_fast | headroom ss_passives_fast vdd=2.97: devices=82, headroom_mv=119.3<br>row headroom, met on the schematic: 119.3 mV (at least 100) at ss_passives_fast vdd=2.97 |
 | headroom | ff_passives_slow | headroom ff_passives_slow vdd=2.97: devices=82, headroom_mv=107.59<br>row headroom, met on the schematic: 107.59 mV (at least 100) at ff_passives_slow vdd=2.97 |
-| search | ss_cold_low | search ss_cold_low: t_done=3.7506e-05, vref_final=0.89015, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=1.08, c0=0, rng=0, t_edge=2.0506e-05..3.6505e-05, v_before=0.88153..0.92489, v_high=0.88155..0.9249, v_low=0.88152..0.92488, t_done_us=37.506, vref_v=0.89015, error_pct=0.017303, code=6, range=0, kick_mv=0.0193<br>row function_typical, met on the schematic: 0.0173034 % (at most 1.5) at ss_cold_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0173034 % (at most 1.5) at ss_cold_low<br>row search_kick, met on the schematic: 0.0193 mV (at most 1) at ss_cold_low |
-| search | ff_hot_low | search ff_hot_low: t_done=3.7505e-05, vref_final=0.88825, vtest_final=0.89, c4=1.08, c3=1.08, c2=0, c1=1.08, c0=1.08, rng=0, t_edge=2.0505e-05..3.6507e-05, v_before=0.84593..0.89071, v_high=0.84597..0.89073, v_low=0.84592..0.8907, t_done_us=37.505, vref_v=0.88825, error_pct=0.19668, code=27, range=0, kick_mv=0.0388<br>row function_typical, met on the schematic: 0.196685 % (at most 1.5) at ff_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.196685 % (at most 1.5) at ff_hot_low<br>row search_kick, met on the schematic: 0.0388 mV (at most 1) at ff_hot_low |
-| search | ss_hot_low | search ss_hot_low: t_done=3.7506e-05, vref_final=0.89033, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=1.08, c0=1.08, rng=0, t_edge=2.0507e-05..3.6507e-05, v_before=0.87752..0.9247, v_high=0.87753..0.92475, v_low=0.87749..0.92469, t_done_us=37.506, vref_v=0.89033, error_pct=0.037056, code=7, range=0, kick_mv=0.0729<br>row function_typical, met on the schematic: 0.0370562 % (at most 1.5) at ss_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0370562 % (at most 1.5) at ss_hot_low<br>row search_kick, met on the schematic: 0.0729 mV (at most 1) at ss_hot_low |
-| search | ff_cold_high | search ff_cold_high: t_done=3.7505e-05, vref_final=0.88788, vtest_final=0.89, c4=1.32, c3=1.32, c2=1.32, c1=1.32, c0=0, rng=0, t_edge=2.0505e-05..3.6506e-05, v_before=0.83529..0.88999, v_high=0.83535..0.89001, v_low=0.83527..0.88996, t_done_us=37.505, vref_v=0.88788, error_pct=0.23833, code=30, range=0, kick_mv=0.0592<br>row function_typical, met on the schematic: 0.238326 % (at most 1.5) at ff_cold_high (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.238326 % (at most 1.5) at ff_cold_high<br>row search_kick, met on the schematic: 0.0592 mV (at most 1) at ff_cold_high |
-| search | ss_passives_fast | search ss_passives_fast: t_done=3.7505e-05, vref_final=0.89142, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=0, c0=0, rng=0, t_edge=2.0507e-05..3.6507e-05, v_before=0.8899..0.93184, v_high=0.88992..0.93185, v_low=0.88988..0.93182, t_done_us=37.505, vref_v=0.89142, error_pct=0.16006, code=4, range=0, kick_mv=0.0258<br>row function_typical, met on the schematic: 0.160056 % (at most 1.5) at ss_passives_fast (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.160056 % (at most 1.5) at ss_passives_fast<br>row search_kick, met on the schematic: 0.0258 mV (at most 1) at ss_passives_fast |
-| search | ff_passives_slow | search ff_passives_slow: t_done=3.7505e-05, vref_final=0.88945, vtest_final=0.89, c4=1.32, c3=1.32, c2=1.32, c1=1.32, c0=0, rng=0, t_edge=2.0505e-05..3.6505e-05, v_before=0.82987..0.89232, v_high=0.83034..0.89242, v_low=0.82986..0.89231, t_done_us=37.505, vref_v=0.88945, error_pct=0.061247, code=30, range=0, kick_mv=0.4771<br>row function_typical, met on the schematic: 0.0612472 % (at most 1.5) at ff_passives_slow (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0612472 % (at most 1.5) at ff_passives_slow<br>row search_kick, met on the schematic: 0.4771 mV (at most 1) at ff_passives_slow |
-| search | sf_cold_low | search sf_cold_low: t_done=3.7505e-05, vref_final=0.88823, vtest_final=0.89, c4=0, c3=1.08, c2=1.08, c1=0, c0=0, rng=0, t_edge=2.0505e-05..3.6507e-05, v_before=0.87226..0.90129, v_high=0.87227..0.90131, v_low=0.87225..0.90128, t_done_us=37.505, vref_v=0.88823, error_pct=0.19897, code=12, range=0, kick_mv=0.0207<br>row function_typical, met on the schematic: 0.198966 % (at most 1.5) at sf_cold_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.198966 % (at most 1.5) at sf_cold_low<br>row search_kick, met on the schematic: 0.0207 mV (at most 1) at sf_cold_low |
-| search | sf_hot_low | search sf_hot_low: t_done=3.7506e-05, vref_final=0.8874, vtest_final=0.89, c4=0, c3=1.08, c2=0, c1=1.08, c0=0, rng=0, t_edge=2.0506e-05..3.6505e-05, v_before=0.87863..0.90901, v_high=0.87865..0.90907, v_low=0.8786..0.909, t_done_us=37.506, vref_v=0.8874, error_pct=0.29231, code=10, range=0, kick_mv=0.0601<br>row function_typical, met on the schematic: 0.292315 % (at most 1.5) at sf_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.292315 % (at most 1.5) at sf_hot_low<br>row search_kick, met on the schematic: 0.0601 mV (at most 1) at sf_hot_low |
-| search | fs_cold_low | search fs_cold_low: t_done=3.7506e-05, vref_final=0.88849, vtest_final=0.89, c4=1.08, c3=1.08, c2=0, c1=0, c0=1.08, rng=0, t_edge=2.0506e-05..3.6506e-05, v_before=0.85314..0.89836, v_high=0.85315..0.89837, v_low=0.85313..0.89834, t_done_us=37.506, vref_v=0.88849, error_pct=0.1693, code=25, range=0, kick_mv=0.0208<br>row function_typical, met on the schematic: 0.169303 % (at most 1.5) at fs_cold_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.169303 % (at most 1.5) at fs_cold_low<br>row search_kick, met on the schematic: 0.0208 mV (at most 1) at fs_cold_low |
-| search | fs_hot_low | search fs_hot_low: t_done=3.7506e-05, vref_final=0.89037, vtest_final=0.89, c4=1.08, c3=0, c2=1.08, c1=1.08, c0=1.08, rng=0, t_edge=2.0506e-05..3.6505e-05, v_before=0.86144..0.89294, v_high=0.8615..0.89298, v_low=0.86143..0.89293, t_done_us=37.506, vref_v=0.89038, error_pct=0.042079, code=23, range=0, kick_mv=0.0618<br>row function_typical, met on the schematic: 0.0420787 % (at most 1.5) at fs_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0420787 % (at most 1.5) at fs_hot_low<br>row search_kick, met on the schematic: 0.0618 mV (at most 1) at fs_hot_low |
+| search | ss_cold_low | search ss_cold_low: t_done=3.8504e-05, vref_final=0.89015, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=1.08, c0=0, rng=0, t_edge=2.1507e-05..3.7506e-05, v_before=0.88153..0.92489, v_high=0.88155..0.9249, v_low=0.88152..0.92488, t_done_us=38.504, vref_v=0.89015, error_pct=0.017292, code=6, range=0, kick_mv=0.0193<br>row function_typical, met on the schematic: 0.0172921 % (at most 1.5) at ss_cold_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0172921 % (at most 1.5) at ss_cold_low<br>row search_kick, met on the schematic: 0.0193 mV (at most 1) at ss_cold_low |
+| search | ff_hot_low | search ff_hot_low: t_done=3.8506e-05, vref_final=0.88825, vtest_final=0.89, c4=1.08, c3=1.08, c2=0, c1=1.08, c0=1.08, rng=0, t_edge=2.1507e-05..3.7505e-05, v_before=0.84593..0.89071, v_high=0.84597..0.89073, v_low=0.84592..0.8907, t_done_us=38.506, vref_v=0.88825, error_pct=0.19663, code=27, range=0, kick_mv=0.0386<br>row function_typical, met on the schematic: 0.196629 % (at most 1.5) at ff_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.196629 % (at most 1.5) at ff_hot_low<br>row search_kick, met on the schematic: 0.0386 mV (at most 1) at ff_hot_low |
+| search | ss_hot_low | search ss_hot_low: t_done=3.8506e-05, vref_final=0.89033, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=1.08, c0=1.08, rng=0, t_edge=2.1506e-05..3.7507e-05, v_before=0.87752..0.9247, v_high=0.87753..0.92475, v_low=0.87749..0.92469, t_done_us=38.506, vref_v=0.89033, error_pct=0.037034, code=7, range=0, kick_mv=0.0732<br>row function_typical, met on the schematic: 0.0370337 % (at most 1.5) at ss_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0370337 % (at most 1.5) at ss_hot_low<br>row search_kick, met on the schematic: 0.0732 mV (at most 1) at ss_hot_low |
+| search | ff_cold_high | search ff_cold_high: t_done=3.8505e-05, vref_final=0.88788, vtest_final=0.89, c4=1.32, c3=1.32, c2=1.32, c1=1.32, c0=0, rng=0, t_edge=2.1506e-05..3.7505e-05, v_before=0.83529..0.88999, v_high=0.83535..0.89001, v_low=0.83527..0.88996, t_done_us=38.505, vref_v=0.88788, error_pct=0.23833, code=30, range=0, kick_mv=0.0591<br>row function_typical, met on the schematic: 0.238326 % (at most 1.5) at ff_cold_high (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.238326 % (at most 1.5) at ff_cold_high<br>row search_kick, met on the schematic: 0.0591 mV (at most 1) at ff_cold_high |
+| search | ss_passives_fast | search ss_passives_fast: t_done=3.8504e-05, vref_final=0.89142, vtest_final=0.89, c4=0, c3=0, c2=1.08, c1=0, c0=0, rng=0, t_edge=2.1507e-05..3.7506e-05, v_before=0.8899..0.93184, v_high=0.88992..0.93185, v_low=0.88988..0.93182, t_done_us=38.504, vref_v=0.89143, error_pct=0.16007, code=4, range=0, kick_mv=0.0258<br>row function_typical, met on the schematic: 0.160067 % (at most 1.5) at ss_passives_fast (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.160067 % (at most 1.5) at ss_passives_fast<br>row search_kick, met on the schematic: 0.0258 mV (at most 1) at ss_passives_fast |
+| search | ff_passives_slow | search ff_passives_slow: t_done=3.8505e-05, vref_final=0.88945, vtest_final=0.89, c4=1.32, c3=1.32, c2=1.32, c1=1.32, c0=0, rng=0, t_edge=2.1507e-05..3.7506e-05, v_before=0.82987..0.89232, v_high=0.83034..0.89242, v_low=0.82986..0.89231, t_done_us=38.505, vref_v=0.88945, error_pct=0.061281, code=30, range=0, kick_mv=0.4769<br>row function_typical, met on the schematic: 0.0612809 % (at most 1.5) at ff_passives_slow (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0612809 % (at most 1.5) at ff_passives_slow<br>row search_kick, met on the schematic: 0.4769 mV (at most 1) at ff_passives_slow |
+| search | sf_cold_low | search sf_cold_low: t_done=3.8506e-05, vref_final=0.88823, vtest_final=0.89, c4=0, c3=1.08, c2=1.08, c1=0, c0=0, rng=0, t_edge=2.1506e-05..3.7506e-05, v_before=0.87226..0.90129, v_high=0.87227..0.90131, v_low=0.87225..0.90128, t_done_us=38.506, vref_v=0.88823, error_pct=0.19895, code=12, range=0, kick_mv=0.0207<br>row function_typical, met on the schematic: 0.198955 % (at most 1.5) at sf_cold_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.198955 % (at most 1.5) at sf_cold_low<br>row search_kick, met on the schematic: 0.0207 mV (at most 1) at sf_cold_low |
+| search | sf_hot_low | search sf_hot_low: t_done=3.8505e-05, vref_final=0.8874, vtest_final=0.89, c4=0, c3=1.08, c2=0, c1=1.08, c0=0, rng=0, t_edge=2.1506e-05..3.7507e-05, v_before=0.87863..0.90901, v_high=0.87865..0.90907, v_low=0.8786..0.909, t_done_us=38.505, vref_v=0.8874, error_pct=0.29237, code=10, range=0, kick_mv=0.0595<br>row function_typical, met on the schematic: 0.292371 % (at most 1.5) at sf_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.292371 % (at most 1.5) at sf_hot_low<br>row search_kick, met on the schematic: 0.0595 mV (at most 1) at sf_hot_low |
+| search | fs_cold_low | search fs_cold_low: t_done=3.8506e-05, vref_final=0.88849, vtest_final=0.89, c4=1.08, c3=1.08, c2=0, c1=0, c0=1.08, rng=0, t_edge=2.1505e-05..3.7507e-05, v_before=0.85314..0.89836, v_high=0.85315..0.89837, v_low=0.85313..0.89834, t_done_us=38.506, vref_v=0.88849, error_pct=0.16929, code=25, range=0, kick_mv=0.0208<br>row function_typical, met on the schematic: 0.169292 % (at most 1.5) at fs_cold_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.169292 % (at most 1.5) at fs_cold_low<br>row search_kick, met on the schematic: 0.0208 mV (at most 1) at fs_cold_low |
+| search | fs_hot_low | search fs_hot_low: t_done=3.8505e-05, vref_final=0.89037, vtest_final=0.89, c4=1.08, c3=0, c2=1.08, c1=1.08, c0=1.08, rng=0, t_edge=2.1507e-05..3.7506e-05, v_before=0.86144..0.89294, v_high=0.8615..0.89298, v_low=0.86143..0.89293, t_done_us=38.505, vref_v=0.89037, error_pct=0.042045, code=23, range=0, kick_mv=0.0611<br>row function_typical, met on the schematic: 0.0420449 % (at most 1.5) at fs_hot_low (judged at tt only, printed for the record)<br>row search_accuracy, met on the schematic: 0.0420449 % (at most 1.5) at fs_hot_low<br>row search_kick, met on the schematic: 0.0611 mV (at most 1) at fs_hot_low |
 | level_shifter | ss_cold_low | level_shifter ss_cold_low: q_preset=1.9261e-12, qb_preset=2.97, supply=2.97, logic=1.08, set_q=8.2491e-10, set_qb=2.796e-09, clr_q=3.0801e-09, clr_qb=8.6031e-10, delay_set_ns=2.796, delay_clr_ns=3.0801, idle_high=-1.3734e-10, idle_low=-5.1798e-11, idle_na=0.13734, q_hold=2.97, qb_hold=1.9304e-12, q_return=2.97, q_preset_again=1.1548e-11, qb_preset_again=2.97<br>row level_shifter_set, met on the schematic: 2.79604 ns (at most 50) at ss_cold_low<br>row level_shifter_clear, met on the schematic: 3.08009 ns (at most 50) at ss_cold_low |
 | level_shifter | ff_hot_low | level_shifter ff_hot_low: q_preset=4.2477e-07, qb_preset=2.97, supply=2.97, logic=1.08, set_q=6.7536e-10, set_qb=4.0081e-09, clr_q=3.9567e-09, clr_qb=6.8685e-10, delay_set_ns=4.0081, delay_clr_ns=3.9567, idle_high=-1.1376e-08, idle_low=-1.1466e-08, idle_na=11.466, q_hold=2.97, qb_hold=4.2483e-07, q_return=2.97, q_preset_again=4.2854e-07, qb_preset_again=2.97<br>row level_shifter_set, met on the schematic: 4.00807 ns (at most 50) at ff_hot_low<br>row level_shifter_clear, met on the schematic: 3.95671 ns (at most 50) at ff_hot_low |
 | level_shifter | ss_hot_low | level_shifter ss_hot_low: q_preset=7.6822e-08, qb_preset=2.97, supply=2.97, logic=1.08, set_q=1.0149e-09, set_qb=4.3239e-09, clr_q=4.7097e-09, clr_qb=1.0494e-09, delay_set_ns=4.3239, delay_clr_ns=4.7097, idle_high=-4.4059e-10, idle_low=-3.7063e-10, idle_na=0.4406, q_hold=2.97, qb_hold=7.6819e-08, q_return=2.97, q_preset_again=7.6876e-08, qb_preset_again=2.97<br>row level_shifter_set, met on the schematic: 4.32391 ns (at most 50) at ss_hot_low<br>row level_shifter_clear, met on the schematic: 4.70971 ns (at most 50) at ss_hot_low |
