@@ -4,9 +4,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+import icarus
 
 ROOT = Path.cwd()
 BENCH = "benches/logic/logic_tb.sv"
@@ -60,26 +61,16 @@ def main():
 
     # BUILD
     image = work / "logic_tb.vvp"
-    sources = [str(ROOT / source) for source in (BENCH, args.rtl, MODEL)]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, capture_output=True, text=True)
-    if build.returncode != 0:
-        sys.exit(f"logic: iverilog failed\n{build.stdout}{build.stderr}")
+    icarus.build("logic", image, (BENCH, args.rtl, MODEL))
 
     # RUN
+    output = icarus.simulate("logic", image, [f"+vref_params={params}"], log=work / "logic.log")
     try:
-        run = subprocess.run(["vvp", "-n", str(image), f"+vref_params={params}"],
-                             capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        sys.exit("logic: the testbench ran past 300 s")
-    (work / "logic.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or run.stderr.strip():
-        sys.exit(f"logic: the testbench stopped (exit {run.returncode})\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    try:
-        cases, failures = read_results(run.stdout)
+        cases, failures = read_results(output)
     except ValueError as error:
         sys.exit(f"logic: {error}")
 
-    for line in run.stdout.splitlines():
+    for line in output.splitlines():
         if line.startswith("FAIL "):
             print(line, file=sys.stderr)
     print(f"cases = {cases}")

@@ -2,17 +2,16 @@
 """Model bench: fits the real-number model to block simulations and compares it with the transistors."""
 
 import math
-import re
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import icarus  # noqa: E402
 from command_deck import deck_header, simulate_figures  # noqa: E402
 from model_fit import quadratic_fit, relative_law, resistor_units, slope, zero_crossing  # noqa: E402
 from trim import BODY, CODES, SUPPLIES, TEMPERATURES, sweep_body, sweep_values, target_voltage  # noqa: E402
-from trim_measure import nearest_code, read_figures, series  # noqa: E402
+from trim_measure import deviation_pct, nearest_code, read_figures, series  # noqa: E402
 
 ROOT = Path.cwd()
 T0 = 27.0
@@ -199,16 +198,10 @@ def run_model(work, params_path, points):
     points_path = work / "model_points.txt"
     points_path.write_text("".join(f"{tap} {celsius} {supply}\n" for tap, celsius, supply in points))
     image = work / "model_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / s) for s in SOURCES],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        sys.exit(f"model: iverilog failed\n{build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image), f"+vref_params={params_path}", f"+points={points_path}"],
-                         capture_output=True, text=True, timeout=600)
-    (work / "model_tb.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"FATAL|ERROR|error", run.stdout + run.stderr):
-        sys.exit(f"model: the model run failed, see model_tb.log\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    figures = read_figures(run.stdout)
+    icarus.build("model", image, SOURCES)
+    output = icarus.simulate("model", image, [f"+vref_params={params_path}", f"+points={points_path}"],
+                             timeout=600, log=work / "model_tb.log")
+    figures = read_figures(output)
     if figures.get("points") != len(points):
         sys.exit("model: the model run did not evaluate every point")
     return series(figures, "model", len(points))
@@ -236,19 +229,17 @@ def main():
     # TRANSISTORS
     vcodes = series(simulate("codes", "codes at 27 C and 3.3 V", CODES), "vcode", 32)
     code = nearest_code(vcodes, target)
-    codes = (code,) + COMPARED_CODES
+    codes = tuple(dict.fromkeys((code,) + COMPARED_CODES))
     body = "".join(sweep_body(c, f"code{c}_") for c in codes)
     figures = simulate("sweep", "compared codes over temperature and supply", body)
     transistors = {c: sweep_values(figures, f"code{c}_") for c in codes}
 
-    # MODEL AT THE SAME POINTS
+    # MODEL AT EVERY CODE
+    # The grid of each code, then the trimmed code at 27 C and 3.3 V.
     grid = [(celsius, supply) for supply in SUPPLIES for celsius in TEMPERATURES]
-    points = [(2 * c, celsius, supply) for c in codes for celsius, supply in grid]
-    points += [(2 * c, celsius, supply) for c in range(32) for celsius, supply in grid]
-    points += [(2 * code, T0, VDD0)]
-    values = run_model(work, params_path, points)
-    model = {c: values[i * len(grid):(i + 1) * len(grid)] for i, c in enumerate(codes)}
-    every = values[len(codes) * len(grid):-1]
+    points = [(2 * c, celsius, supply) for c in range(32) for celsius, supply in grid]
+    values = run_model(work, params_path, points + [(2 * code, T0, VDD0)])
+    model = [values[c * len(grid):(c + 1) * len(grid)] for c in range(32)]
 
     # AGREEMENT
     errors = {c: largest_difference_mv(model[c], transistors[c]) for c in codes}
@@ -259,13 +250,10 @@ def main():
     print(f"error_mv = {max(errors.values()):.4f}")
 
     # MODEL RECORDS OVER TEMPERATURE AND SUPPLY
-    step_max, step_min = step_extremes_pct([[every[c * len(grid) + point] for c in range(32)]
-                                            for point in range(len(grid))])
-    trimmed = values[-1]
-    deviation = max(abs(v - trimmed) for v in model[code]) / trimmed * 100
+    step_max, step_min = step_extremes_pct([list(column) for column in zip(*model)])
     print(f"step_max_pct = {step_max:.4f}")
     print(f"step_min_pct = {step_min:.4f}")
-    print(f"deviation_pct = {deviation:.4f}")
+    print(f"deviation_pct = {deviation_pct(model[code], values[-1]):.4f}")
     for name in ("vgs_v", "vgs_t1", "n0", "n_t1", "cmp_offset_v", "i_supply", "vgs_supply"):
         print(f"{name} = {params[name]:.6g}")
 

@@ -3,11 +3,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path.cwd()
+import icarus
+
 SOURCES = ["benches/logic/reset_tb.sv", "rtl/vref_trim.sv"]
 
 
@@ -15,15 +15,11 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "build/reset"))
     work.mkdir(parents=True, exist_ok=True)
     image = work / "reset_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / s) for s in SOURCES],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        sys.exit(f"reset: iverilog failed\n{build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
-    (work / "reset.log").write_text(run.stdout + run.stderr)
-    counts = dict(re.findall(r"^(checks|unknown_outputs) = (\d+)$", run.stdout, re.M))
-    if run.returncode != 0 or set(counts) != {"checks", "unknown_outputs"} or int(counts["checks"]) == 0:
-        sys.exit(f"reset: the bench did not finish\n{run.stdout}{run.stderr}")
+    icarus.build("reset", image, SOURCES)
+    output = icarus.simulate("reset", image, log=work / "reset.log")
+    counts = dict(re.findall(r"^(checks|unknown_outputs) = (\d+)$", output, re.M))
+    if set(counts) != {"checks", "unknown_outputs"} or int(counts["checks"]) == 0:
+        sys.exit(f"reset: the bench did not finish\n{output}")
     print(f"unknown_outputs = {counts['unknown_outputs']}")
 
 

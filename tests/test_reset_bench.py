@@ -8,7 +8,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-FILES = ["rtl/vref_trim.sv", "benches/reset.py", "benches/logic/reset_tb.sv"]
+FILES = ["rtl/vref_trim.sv", "benches/reset.py", "benches/icarus.py", "benches/logic/reset_tb.sv"]
 UNRESET = "tests/faults/reset_done_unreset.patch"
 
 

@@ -2,15 +2,14 @@
 """1,000-part record: model parts drawn from the mismatch fits, trimmed by the trim logic."""
 
 import random
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "benches"))
+import icarus  # noqa: E402
 from trim import target_voltage  # noqa: E402
-from trim_measure import read_figures, series  # noqa: E402
+from trim_measure import deviation_pct, read_figures, series  # noqa: E402
 
 PARTS = 1000
 SEED = 20261225
@@ -78,10 +77,7 @@ def main():
 
     WORK.mkdir(parents=True, exist_ok=True)
     image = WORK / "record_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / s) for s in SOURCES],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        sys.exit(f"model_record: iverilog failed\n{build.stdout}{build.stderr}")
+    icarus.build("model_record", image, SOURCES)
 
     # PARTS
     rng = random.Random(SEED)
@@ -90,14 +86,11 @@ def main():
         scalars, taps = unflatten(draw(samples, rng), names, tap_count)
         params = WORK / "part.txt"
         write_parameters(params, scalars, taps)
-        run = subprocess.run(["vvp", "-n", str(image), f"+vref_params={params}", f"+vtest={target}"],
-                             capture_output=True, text=True, timeout=60)
-        if run.returncode != 0 or re.search(r"FATAL|ERROR|error", run.stdout + run.stderr):
-            sys.exit(f"model_record: part {part} failed\n{run.stdout[-1500:]}{run.stderr[-1500:]}")
-        figures = read_figures(run.stdout)
-        values = series(figures, "vref", 36)
+        output = icarus.simulate(f"model_record, part {part}", image,
+                                 [f"+vref_params={params}", f"+vtest={target}"], timeout=60)
+        figures = read_figures(output)
         trimmed = figures["vref_trimmed"]
-        deviation = max(abs(v - trimmed) for v in values) / trimmed * 100
+        deviation = deviation_pct(series(figures, "vref", 36), trimmed)
         error = (trimmed - target) / target * 100
         rows.append((part, int(figures["code"]), int(figures["range"]), trimmed, error, deviation))
 
