@@ -22,7 +22,7 @@ An always-on, production-trimmed voltage reference for an SG13G2 automotive cont
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (which calls the README's test command, `make test`) on a clean clone of commit 835bd36 with HOME empty, on 2026-12-25 (`build/signoff/*/spec/values.csv` of that run). It ended `167 passed, 0 failed` and SIGNOFF PASS for all three configurations, in 21 min 35 s of wall time on 8 cores. The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
+Every figure below is from one run of `.ci/run` (which calls the README's test command, `make test`) on a clean clone of commit 835bd36 with HOME empty, on 2026-12-25 (`build/signoff/*/spec/values.csv` of that run). It ended `167 passed, 0 failed` and SIGNOFF PASS for all three configurations, in 21 min 35 s of wall time on 8 cores. A second `.ci/run` on a clean clone of commit 325b174, after the Icarus benches were given one shared runner, ended the same way in 19 min 12 s, with the same worst figure in every row below. The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
 
 | row | limit | tt | slow_cold | fast_hot | netlist | status |
 |---|---|---|---|---|---|---|
