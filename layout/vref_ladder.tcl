@@ -4,6 +4,7 @@ set rsil_w 1.0
 set rsil_l 200.0
 set rhigh_w 2.0
 set base_l 0.75                    ;# base rhigh unit, the same as in R1
+set trim_w 1.0                     ;# trim units, two strings in parallel
 set base_rhigh_rows 7
 set code_taps 32
 set switch_w 1.0
@@ -12,6 +13,7 @@ set switch_l 0.45
 # GENERATOR GEOMETRY
 set rsil_pitch [expr {$rsil_w + 0.18}]
 set rhigh_pitch [expr {$rhigh_w + 0.48}]
+set trim_pitch [expr {$trim_w + 0.48}]
 set base_row_pitch [expr {$base_l + 1.38}]   ;# end caps of 0.43 and 0.52 between rows
 set rsil_contact 0.2                         ;# body end to contact row centre
 set rhigh_contact 0.24
@@ -35,8 +37,9 @@ set tree_margin 3.5
 set far 1000.0
 
 set segments [expr {$code_taps - 1}]
-set slots [expr {2 * $segments + 1}]
-set longest [tcl::mathfunc::max {*}$segment_lengths $top_length]
+set string_units [expr {2 * $segments + 1}]
+set slots [expr {2 * $string_units}]
+set longest [tcl::mathfunc::max {*}$lengths_a {*}$lengths_b $top_length_a $top_length_b]
 set levels [expr {int(round(log(2 * $code_taps) / log(2)))}]
 set base_columns [expr {($base_rhigh_units + $base_rhigh_rows - 1) / $base_rhigh_rows}]
 
@@ -65,6 +68,13 @@ proc polyline {layer args} {
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
         if {$x2 eq ""} break
         strap $layer $x1 $y1 $x2 $y2
+    }
+}
+
+proc wide {layer width args} {
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        strap $layer $x1 $y1 $x2 $y2 $width
     }
 }
 
@@ -118,7 +128,7 @@ proc body_ends {length} {
 
 proc trim_unit {slot length} {
     lassign [body_ends $length] lower upper
-    device rhigh [list w $::rhigh_w l [expr {2 * $lower}] bar 0 guard 0]
+    device rhigh [list w $::trim_w l [expr {2 * $lower}] bar 0 guard 0]
     if {$upper > $lower} {
         select clear
         box values -300um 0um 300um 300um
@@ -187,29 +197,45 @@ lassign [body_ends $longest] lowest highest
 set trim_y [expr {$outer_track + ($segments - 1) * $track + $clearance + $rhigh_pad2 / 2 + $lowest + $rhigh_contact}]
 
 # TRIM SEGMENTS
-# Unit 2k runs from tap k to half tap k in slot k, and unit 2k+1 on to tap k+1
-# in the mirrored slot, so every step has its centroid in the middle of the
-# row. The top unit takes the middle slot. The units have no guard ring
-# because the row holds no N+ active.
+# Strings A and B run in parallel and are joined at every tap. A runs east
+# from the middle of the row and B mirrors it to the west, so segment k of A
+# and of B sit at mirrored slots and every step has its centroid at the
+# row's middle. Within a string the units are neighbours, joined at their
+# pads, so the wires that carry the current are a slot long; the ties
+# between the strings carry only the strings' mismatch. The units have no
+# guard ring because the row holds no N+ active.
 set trim_x [expr {$rsil_width + $gap}]
 
 proc slot_x {slot} {
-    return [expr {$::trim_x + $::rhigh_w / 2 + ($slot + 1) * $::rhigh_pitch}]
+    return [expr {$::trim_x + $::trim_w / 2 + ($slot + 1) * $::trim_pitch}]
 }
 
-# dummy, segments 0 to 30, top unit, segments 30 to 0, dummy
-set dummy_length [lindex $segment_lengths 0]
-set slot -1
-foreach length [concat $dummy_length $segment_lengths $top_length [lreverse $segment_lengths] $dummy_length] {
-    trim_unit $slot $length
-    incr slot
+# slot of unit j of string A or B; the dummies take slots -1 and $slots
+proc unit_slot {string j} {
+    return [expr {$string eq "a" ? $::string_units + $j : $::string_units - 1 - $j}]
+}
+
+proc unit_length {string j} {
+    if {$j == $::string_units - 1} {
+        return [set ::top_length_$string]
+    }
+    return [lindex [set ::lengths_$string] [expr {$j / 2}]]
+}
+
+set dummy_length [lindex $lengths_a 0]
+trim_unit -1 $dummy_length
+trim_unit $slots $dummy_length
+foreach string {a b} {
+    for {set j 0} {$j < $string_units} {incr j} {
+        trim_unit [unit_slot $string $j] [unit_length $string $j]
+    }
 }
 
 # SWITCH TREE
 for {set level 1} {$level <= $levels} {incr level} {
     for {set index 0} {$index < 2 ** ($levels - $level)} {incr index} {
         if {$level == 1} {
-            set x [slot_x $index]
+            set x [slot_x [unit_slot a [expr {2 * $index}]]]
         } else {
             set left $tree_x([expr {$level - 1}],[expr {2 * $index}])
             set right $tree_x([expr {$level - 1}],[expr {2 * $index + 1}])
@@ -268,43 +294,76 @@ set y [expr {$y + $side * $base_end}]
 via2 $x $y
 set tap0_x [expr {$trim_x - 2.0}]
 set tap0_y [expr {$outer_track - $track}]
-polyline m3 $x $y $x $gap_low $tap0_x $gap_low $tap0_x $tap0_y [expr {[slot_x 0] - $strip}] $tap0_y
+set feed_x [expr {[slot_x [unit_slot b 0]] - 0.15}]
+set feed_slot [unit_slot b 0]
+wide m3 0.6 $x $y $x $gap_low $tap0_x $gap_low $tap0_x $tap0_y $feed_x $tap0_y $feed_x $bottom_pad($feed_slot)
+via2 $feed_x $bottom_pad($feed_slot)
 
 # TRIM WIRING
 set inner_top [expr {$trim_y + $highest + $rhigh_contact + $rhigh_pad2 / 2 + $clearance}]
 set inner_bottom [expr {$trim_y - $lowest - $rhigh_contact - $rhigh_pad2 / 2 - $clearance}]
 
-# nested Metal2 tracks, half taps above the row and taps below
-for {set k 0} {$k < $segments} {incr k} {
-    set mirror [expr {$slots - 1 - $k}]
-    set left [slot_x $k]
-    set right [slot_x $mirror]
-    set y [expr {$inner_top + ($segments - 1 - $k) * $track}]
-    polyline m2 $left $top_pad($k) $left $y $right $y $right $top_pad($mirror)
-
-    set next [expr {$k + 1}]
-    set left [slot_x $next]
-    set y [expr {$inner_bottom - ($segments - 1 - $k) * $track}]
-    polyline m2 $left $bottom_pad($next) $left $y $right $y $right $bottom_pad($mirror)
+# pads of neighbouring units joined in Metal1 and Metal2
+proc join_pads {side slot} {
+    set next [expr {$slot + 1}]
+    if {$side eq "top"} {
+        set y1 $::top_pad($slot)
+        set y2 $::top_pad($next)
+    } else {
+        set y1 $::bottom_pad($slot)
+        set y2 $::bottom_pad($next)
+    }
+    set x1 [slot_x $slot]
+    set x2 [slot_x $next]
+    rect m1 [expr {$x1 - 0.48}] [expr {min($y1, $y2) - $::rhigh_pad / 2}] \
+        [expr {$x2 + 0.48}] [expr {max($y1, $y2) + $::rhigh_pad / 2}]
+    rect m2 [expr {$x1 - 0.43}] [expr {min($y1, $y2) - $::rhigh_pad2 / 2}] \
+        [expr {$x2 + 0.43}] [expr {max($y1, $y2) + $::rhigh_pad2 / 2}]
+    return [list [expr {($x1 + $x2) / 2}] $y1]
 }
 
-# tap k to the left switch of pair k, half tap k to the right one
+# tap 0 joins the strings' first units across the middle
+join_pads bottom [unit_slot b 0]
+
+# taps 1 to 31 below the row, half taps above it, each tied to its mirror
+# by nested Metal2 tracks
+for {set k 1} {$k <= $segments} {incr k} {
+    lassign [join_pads bottom [unit_slot a [expr {2 * $k - 1}]]] east y_east
+    lassign [join_pads bottom [unit_slot b [expr {2 * $k}]]] west y_west
+    set y [expr {$inner_bottom - ($k - 1) * $track}]
+    polyline m2 $west $y_west $west $y $east $y $east $y_east
+}
+for {set k 0} {$k < $segments} {incr k} {
+    lassign [join_pads top [unit_slot a [expr {2 * $k}]]] east y_east
+    lassign [join_pads top [unit_slot b [expr {2 * $k + 1}]]] west y_west
+    set y [expr {$inner_top + $k * $track}]
+    polyline m2 $west $y_west $west $y $east $y $east $y_east
+}
+
+# LTOP feeds both strings from the middle of the outer track
+set east [slot_x [unit_slot a [expr {2 * $segments}]]]
+set west [slot_x [unit_slot b [expr {2 * $segments}]]]
+set y [expr {$inner_top + $segments * $track}]
+polyline m2 $west $top_pad([unit_slot b [expr {2 * $segments}]]) $west $y $east $y $east $top_pad([unit_slot a [expr {2 * $segments}]])
+pin LTOP m2 [expr {($east + $west) / 2}] $y
+
+# tap k to the left switch of pair k, half tap k to the right one; the
+# top unit's pad has no neighbour, so LTOP is taken from its track
+set ltop_y $y
+strap m2 $east $ltop_y [expr {$east + $strip}] $ltop_y
 for {set k 0} {$k <= $segments} {incr k} {
-    foreach side {-1 1} pad [list $bottom_pad($k) $top_pad($k)] {
-        set x [expr {[slot_x $k] + $side * $strip}]
+    set slot [unit_slot a [expr {2 * $k}]]
+    set top [expr {$k == $segments ? $ltop_y : $top_pad($slot)}]
+    foreach side {-1 1} pad [list $bottom_pad($slot) $top] {
+        set x [expr {[slot_x $slot] + $side * $strip}]
         via2 $x $pad
         polyline m3 $x $pad $x $row_y(1)
         via2 $x $row_y(1)
     }
 }
 
-set x [expr {[slot_x $segments] + $strip}]
-set y [expr {$inner_top + $segments * $track + 0.5}]
-polyline m3 $x $top_pad($segments) $x $y
-pin LTOP m3 $x $y
-
 # TREE WIRING
-set spine_x [expr {[slot_x $segments] + 2.0}]
+set spine_x [expr {[slot_x $slots] + 1.5}]
 set label_x [expr {$spine_x + 1.0}]
 set gate_x [expr {$strip / 2}]
 
