@@ -17,8 +17,8 @@ set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
 set tester_inputs [get_ports {rst_n trim load code_in[*]}]
-set shifter_outputs [get_ports {set[*] clr[*] clk_set clk_clr en_set en_clr}]
-set tester_outputs [get_ports {code[*] done range valid}]
+set shifter_outputs [get_ports {set[*] clr[*] clk_set clk_clr en_set en_clr cal_set cal_clr ofs_set[*] ofs_clr[*]}]
+set tester_outputs [get_ports {code[*] done range valid offset[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 $shifter_outputs ;# 2/0.13 um pull-down gate and its wire
@@ -53,15 +53,15 @@ set_input_delay -clock clk -max 250 [get_ports cmp]
 set_input_delay -clock clk -min 1 [get_ports cmp]
 
 # LEVEL SHIFTER DRIVES
-# set, clr, clk_set, clk_clr, en_set and en_clr must settle within 100 ns of
-# the edge, so the shifters' 50 ns flip, the ladder and the comparator fit
-# in the cycle. The shifters are latches written by level, with no hold
-# requirement at their inputs beyond the edge itself.
+# Every shifter drive must settle within 100 ns of the edge, so the
+# shifters' 50 ns flip, the ladder and the comparator fit in the cycle. The
+# shifters are latches written by level, with no hold requirement at their
+# inputs beyond the edge itself.
 set_output_delay -clock clk -max 900 $shifter_outputs
 set_output_delay -clock clk -min 0 $shifter_outputs
 
 # TESTER OUTPUTS
-# The tester strobes code, done, range and valid no earlier than mid-cycle,
-# and never before the edge that launches them.
+# The tester strobes code, done, range, valid and offset no earlier than
+# mid-cycle, and never before the edge that launches them.
 set_output_delay -clock clk -max 500 $tester_outputs
 set_output_delay -clock clk -min 0 $tester_outputs

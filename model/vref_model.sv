@@ -11,6 +11,10 @@ module vref_model (
   input  logic       clk_clr,
   input  logic       en_set,     // level shifter 8, comparator enable
   input  logic       en_clr,
+  input  logic       cal_set,    // level shifter 9, comparator inputs both on the tap
+  input  logic       cal_clr,
+  input  logic [6:0] ofs_set,    // level shifters 10 to 16, comparator offset trim
+  input  logic [6:0] ofs_clr,
   output logic       ready,
   output logic       cmp,        // 1 when VTEST is above the selected tap
   output logic [5:0] tap,        // index held by the level shifters
@@ -26,11 +30,11 @@ module vref_model (
   // PARAMETERS
   // Fitted by the model bench from block simulations at one corner and read
   // from the file named by +vref_params=FILE.
-  localparam int SCALARS = 19;
+  localparam int SCALARS = 20;
   string NAMES [SCALARS] = '{
     "t0_c", "vdd0", "vgs_v", "vgs_t1", "vgs_t2", "vgs_supply", "n0", "n_t1", "n_t2",
     "i_supply", "rsil_ohm", "rsil_t1", "rsil_t2", "rhigh_ohm", "rhigh_t1", "rhigh_t2",
-    "r1_rsil_units", "r1_rhigh_units", "cmp_offset_v"};
+    "r1_rsil_units", "r1_rhigh_units", "cmp_offset_v", "cmp_trim_lsb_v"};
 
   real t0_c;                      // temperature of the fit's origin
   real vdd0;                      // supply of the fit's origin
@@ -43,7 +47,8 @@ module vref_model (
   real r1_rsil_units, r1_rhigh_units;
   real tap_ohm[TAPS];             // tap to LBOT, at t0_c
   real tap_t1[TAPS], tap_t2[TAPS];
-  real cmp_offset_v;              // VTEST - VREF at which the preamplifier balances
+  real cmp_offset_v;              // VTEST - VREF at which the comparator balances, trim code 64
+  real cmp_trim_lsb_v;            // fall of that balance point per trim code
   int  loaded;
 
   // PARAMETER FILE
@@ -105,6 +110,8 @@ module vref_model (
     r1_rsil_units = scalar[16];
     r1_rhigh_units = scalar[17];
     cmp_offset_v = scalar[18];
+    cmp_trim_lsb_v = scalar[19];
+    if (!(cmp_trim_lsb_v > 0.0)) $fatal(1, "vref_model: cmp_trim_lsb_v must be positive in %s", path);
     loaded = 1;
   end
 
@@ -128,8 +135,10 @@ module vref_model (
   endfunction
 
   // LEVEL SHIFTERS
-  // POR presets tap 32 (code 16), the clock low and the enable low.
-  logic clock, enable;
+  // POR presets tap 32 (code 16), the clock low, the enable low, CAL low
+  // and the offset trim code 64.
+  logic       clock, enable, cal;
+  logic [6:0] ofs;
 
   always @(por or set or clr) begin
     for (int i = 0; i < 6; i++) begin
@@ -151,6 +160,20 @@ module vref_model (
     else if (en_clr) enable = 1'b0;
   end
 
+  always @(por or cal_set or cal_clr) begin
+    if (por) cal = 1'b0;
+    else if (cal_set) cal = 1'b1;
+    else if (cal_clr) cal = 1'b0;
+  end
+
+  always @(por or ofs_set or ofs_clr) begin
+    for (int i = 0; i < 7; i++) begin
+      if (por) ofs[i] = (i == 6);
+      else if (ofs_set[i]) ofs[i] = 1'b1;
+      else if (ofs_clr[i]) ofs[i] = 1'b0;
+    end
+  end
+
   assign ready = !por;
 
   // TAP VOLTAGE
@@ -160,11 +183,13 @@ module vref_model (
   end
 
   // COMPARATOR
-  // Decides on the rising clock while enabled; the SR latch holds CMP.
+  // Decides on the rising clock while enabled; the SR latch holds CMP. CAL
+  // ties the VTEST side of the preamplifier to the tap. A higher trim code
+  // lowers the balance point.
   initial cmp = 1'b0;
 
   always @(posedge clock) begin
-    if (enable) cmp <= (vtest - vref > cmp_offset_v);
+    if (enable) cmp <= ((cal ? vref : vtest) - vref > cmp_offset_v - (ofs - 64.0) * cmp_trim_lsb_v);
   end
 
 endmodule

@@ -14,15 +14,21 @@ module vref_trim (
   output logic       clk_clr,
   output logic       en_set,     // comparator enable, level shifter 8
   output logic       en_clr,
+  output logic       cal_set,    // comparator inputs both on the tap, level shifter 9
+  output logic       cal_clr,
+  output logic [6:0] ofs_set,    // comparator offset trim, level shifters 10 to 16
+  output logic [6:0] ofs_clr,
   output logic [4:0] code,
   output logic       done,
   output logic       range,
-  output logic       valid
+  output logic       valid,
+  output logic [6:0] offset      // calibrated offset trim code
 );
 
   // STATES
   typedef enum logic [1:0] {
     IDLE,
+    CAL,        // offset trim code from the latch's own decisions, MSB first
     BITS,       // one trial per bit, MSB first
     EDGE        // one more compare at code 0 or code 31
   } state_t;
@@ -31,6 +37,10 @@ module vref_trim (
   logic [1:0] phase;       // 0 drive trial, 1 and 2 settle, 3 clock high
   logic [2:0] bit_index;
   logic [4:0] result;
+  logic [6:0] ofs_result;  // calibration bits decided so far
+  logic [6:0] ofs_decided; // ofs_result with the bit under trial decided by the present CMP
+  logic [6:0] ofs_code;    // code driven into the offset trim
+  logic       calibrating; // CAL driven high
   logic [5:0] tap;         // index driven into the ladder tree
   logic       have_code;
   logic       pending;
@@ -81,21 +91,32 @@ module vref_trim (
     return {trial, 1'b0} - 6'd1;
   endfunction
 
-  // SEARCH
+  // CALIBRATION AND SEARCH
   // CMP is held by the comparator's SR latch from a few tens of ns after the
   // clock edge until the next edge, so it is sampled directly at the end of
   // phase 3, a full cycle after the decision.
+  //
+  // A request first calibrates the comparator with both inputs on tap 31,
+  // the first trial's half tap. The first calibration bit gets the search's
+  // two settling cycles after EN, CAL and the tap. Each later bit takes two
+  // cycles (phases 2 and 3): the next trial code leaves at the edge that
+  // samples CMP and lowers the latch clock, so the latch is reset for a
+  // whole cycle while the trim settles. The search then starts at phase 1,
+  // because its first trial tap is already driven and CAL is released with
+  // the final code.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= IDLE;
-      phase     <= 2'd0;
-      bit_index <= 3'd4;
-      result    <= 5'd0;
-      code      <= 5'd16;
-      have_code <= 1'b0;
-      pending   <= 1'b0;
-      done      <= 1'b0;
-      range     <= 1'b0;
+      state      <= IDLE;
+      phase      <= 2'd0;
+      bit_index  <= 3'd4;
+      result     <= 5'd0;
+      ofs_result <= 7'd0;
+      offset     <= 7'd64;
+      code       <= 5'd16;
+      have_code  <= 1'b0;
+      pending    <= 1'b0;
+      done       <= 1'b0;
+      range      <= 1'b0;
     end else begin
       if (request) begin
         pending <= 1'b1;
@@ -111,12 +132,33 @@ module vref_trim (
             done      <= 1'b0;
             range     <= 1'b0;
           end else if ((pending || request) && ready_sync) begin
-            state     <= BITS;
-            phase     <= 2'd0;
-            bit_index <= 3'd4;
-            result    <= 5'd0;
-            done      <= 1'b0;
-            range     <= 1'b0;
+            state      <= CAL;
+            phase      <= 2'd0;
+            bit_index  <= 3'd6;
+            ofs_result <= 7'd0;
+            done       <= 1'b0;
+            range      <= 1'b0;
+          end
+        end
+
+        CAL: begin
+          if (!ready_sync) begin
+            // POR preset the trim code and CAL: calibrate again
+            state <= IDLE;
+          end else if (phase != 2'd3) begin
+            phase <= phase + 2'd1;
+          end else begin
+            ofs_result <= ofs_decided;
+            if (bit_index != 3'd0) begin
+              bit_index <= bit_index - 3'd1;
+              phase     <= 2'd2;
+            end else begin
+              state     <= BITS;
+              phase     <= 2'd1;
+              bit_index <= 3'd4;
+              result    <= 5'd0;
+              offset    <= ofs_decided;
+            end
           end
         end
 
@@ -162,10 +204,29 @@ module vref_trim (
 
   always_comb begin
     case (state)
+      CAL:     tap = 6'd31;
       BITS:    tap = trial_tap(result | (5'd1 << bit_index));
       EDGE:    tap = {result, 1'b0};
       default: tap = {code, 1'b0};
     endcase
+  end
+
+  // OFFSET TRIM CODE
+  // With both inputs on the tap, CMP = 1 means the trial code is too high.
+  // In phase 3 the drive is already the next trial (or the final code), so
+  // it reaches the shifters at the edge that samples CMP.
+  assign ofs_decided = cmp ? ofs_result : ofs_result | (7'd1 << bit_index);
+  assign calibrating = (state == CAL) && !(phase == 2'd3 && bit_index == 3'd0);
+
+  always_comb begin
+    if (state != CAL)
+      ofs_code = offset;
+    else if (phase != 2'd3)
+      ofs_code = ofs_result | (7'd1 << bit_index);
+    else if (bit_index != 3'd0)
+      ofs_code = ofs_decided | (7'd1 << (bit_index - 3'd1));
+    else
+      ofs_code = ofs_decided;
   end
 
   // LEVEL SHIFTER DRIVES
@@ -178,6 +239,10 @@ module vref_trim (
       clk_clr <= 1'b0;
       en_set  <= 1'b0;
       en_clr  <= 1'b0;
+      cal_set <= 1'b0;
+      cal_clr <= 1'b0;
+      ofs_set <= 7'd0;
+      ofs_clr <= 7'd0;
       valid   <= 1'b0;
     end else begin
       if (ready_sync && (have_code || searching)) begin
@@ -191,6 +256,10 @@ module vref_trim (
       en_clr  <= ready_sync && !searching && have_code;
       clk_set <= ready_sync && searching && (phase == 2'd2);
       clk_clr <= ready_sync && searching && (phase != 2'd2) || (ready_sync && !searching && have_code);
+      cal_set <= ready_sync && calibrating;
+      cal_clr <= ready_sync && !calibrating;
+      ofs_set <= ready_sync ? ofs_code : 7'd0;
+      ofs_clr <= ready_sync ? ~ofs_code : 7'd0;
       valid   <= ready_sync && have_code && !searching && (set == {code, 1'b0});
     end
   end

@@ -12,7 +12,8 @@ module reset_tb;
   logic       ready = 1'b0;
   logic       cmp = 1'b0;
   logic [5:0] set, clr;
-  logic       clk_set, clk_clr, en_set, en_clr;
+  logic       clk_set, clk_clr, en_set, en_clr, cal_set, cal_clr;
+  logic [6:0] ofs_set, ofs_clr, offset;
   logic [4:0] code;
   logic       done, range, valid;
 
@@ -20,13 +21,14 @@ module reset_tb;
 
   always #500 clk = ~clk;
 
-  wire [23:0] outputs = {set, clr, clk_set, clk_clr, en_set, en_clr, code, done, range, valid};
+  wire [46:0] outputs = {set, clr, clk_set, clk_clr, en_set, en_clr, cal_set, cal_clr, ofs_set, ofs_clr,
+                         code, done, range, valid, offset};
 
   int unknown = 0;
   int checks = 0;
 
   task automatic check_outputs();
-    for (int i = 0; i < 24; i++) begin
+    for (int i = 0; i < $bits(outputs); i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
     end
     checks++;

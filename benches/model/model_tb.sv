@@ -17,6 +17,7 @@ module model_tb;
   vref_model model (
     .temp_c, .vdd, .vtest, .por, .set, .clr,
     .clk_set(1'b0), .clk_clr(1'b0), .en_set(1'b0), .en_clr(1'b0),
+    .cal_set(1'b0), .cal_clr(1'b0), .ofs_set(7'd0), .ofs_clr(7'd0),
     .ready, .cmp, .tap, .vref
   );
 

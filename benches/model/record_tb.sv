@@ -12,7 +12,8 @@ module record_tb;
   real        vdd = 3.3;
   real        vtest;
   logic [5:0] set, clr, tap;
-  logic       clk_set, clk_clr, en_set, en_clr;
+  logic       clk_set, clk_clr, en_set, en_clr, cal_set, cal_clr;
+  logic [6:0] ofs_set, ofs_clr, offset;
   logic       ready, cmp;
   logic [4:0] code;
   logic       done, range, valid;
@@ -20,12 +21,13 @@ module record_tb;
 
   vref_trim dut (
     .clk, .rst_n, .trim, .load(1'b0), .code_in(5'd0), .ready, .cmp,
-    .set, .clr, .clk_set, .clk_clr, .en_set, .en_clr, .code, .done, .range, .valid
+    .set, .clr, .clk_set, .clk_clr, .en_set, .en_clr, .cal_set, .cal_clr, .ofs_set, .ofs_clr,
+    .code, .done, .range, .valid, .offset
   );
 
   vref_model model (
     .temp_c, .vdd, .vtest, .por, .set, .clr, .clk_set, .clk_clr, .en_set, .en_clr,
-    .ready, .cmp, .tap, .vref
+    .cal_set, .cal_clr, .ofs_set, .ofs_clr, .ready, .cmp, .tap, .vref
   );
 
   always #500 clk = ~clk;
@@ -46,6 +48,7 @@ module record_tb;
     if (!valid) $fatal(1, "record_tb: code not held after DONE");
     $display("code = %0d", code);
     $display("range = %0d", range);
+    $display("offset = %0d", offset);
     $display("vref_trimmed = %.9f", vref);
 
     for (int supply = 0; supply < 3; supply++) begin
