@@ -259,7 +259,32 @@ class SearchTest(DeckTest):
         # DONE at 40.0005 us; at 44.0005 us VREF 0.8945 V against 0.890 V, bits 10110
         self.assertFigures(simulate("measure_search.sp"), {
             "t_done_us": 40.0005, "vref_v": 0.8945, "error_pct": 0.0045 / 0.890 * 100,
-            "code": 22, "range": 0, "kick_mv": 0.8})
+            "code": 22, "range": 0, "kick_mv": 0.8, "local_step_mv": 3.0, "residual_mv": 3.0})
+
+    def test_calibration_edges_skipped(self):
+        # two calibration edges at 12 and 16 us, a 5 mV kick after the first
+        clock = "Vclk clk 0 PWL(0 0 12u 0 12.001u 3.3 13u 3.3 13.001u 0 16u 0 16.001u 3.3 17u 3.3 17.001u 0\n+ 20u 0"
+        kick = "Vref vref 0 PWL(0 0.9 12.1u 0.9 12.101u 0.905 12.2u 0.905 12.201u 0.9 24.1u 0.9"
+        changes = [("Vclk clk 0 PWL(0 0 20u 0", clock), ("Vref vref 0 PWL(0 0.9 24.1u 0.9", kick)]
+        skipped = simulate("measure_search.sp", changes + [("let calibration_edges = 0", "let calibration_edges = 2")])
+        self.assertFigures(skipped, {"kick_mv": 0.8})
+        counted = simulate("measure_search.sp", changes)
+        self.assertFigures(counted, {"kick_mv": 5.0})
+
+    def test_residual_toward_the_step_above(self):
+        # VTEST 3 mV above VREF: the step toward it, 22 to 23, is 5 mV
+        run = simulate("measure_search.sp", [("Vtest vtest_source 0 PWL(0 0.890 46u 0.890",
+                                              "Vtest vtest_source 0 PWL(0 0.8975 46u 0.8975")])
+        self.assertFigures(run, {"local_step_mv": 5.0, "residual_mv": 0.5})
+
+    def test_residual_missing_tap_fails(self):
+        run = simulate("measure_search.sp", [("Vtap21 tap21 0 0.8915\n", "")])
+        self.assertFailed(run, ["residual_mv"])
+
+    def test_residual_misread_code_fails(self):
+        # the result's own tap 5 mV away from VREF
+        run = simulate("measure_search.sp", [("Vtap22 tap22 0 0.8945", "Vtap22 tap22 0 0.8995")])
+        self.assertFailed(run, ["residual_mv", "local_step_mv"])
 
     def test_kick_in_either_order_and_sign(self):
         # 0.8 mV up after the second edge and 0.5 mV down after the fourth

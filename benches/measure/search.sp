@@ -46,13 +46,16 @@ if search_valid and flags_valid and bits_valid
   end
 
   * KICK AT EACH DECISION
-  * VREF 5 ns ahead of each comparator clock edge against its extremes in
-  * the 300 ns that follow. A failed meas keeps an earlier value, so each
-  * edge starts from cleared vectors and counts only when all of them came.
+  * VREF 5 ns ahead of each comparator clock edge of the search against its
+  * extremes in the 300 ns that follow. The deck gives calibration_edges,
+  * the clock edges of the offset calibration ahead of the search, which
+  * are skipped: both comparator inputs sit on the tap then, so a kick
+  * moves them alike. A failed meas keeps an earlier value, so each edge
+  * starts from cleared vectors and counts only when all of them came.
   let kick = 0
   let edges = 0
-  let n = 1
-  while n le 5
+  let n = calibration_edges + 1
+  while n le calibration_edges + 5
     unlet t_edge t_before t_after v_before v_high v_low k_up k_down
     meas tran t_edge when v(xdut.clk)=$&vmid rise=$&n
     let t_before = t_edge - 5n
