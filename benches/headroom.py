@@ -11,8 +11,10 @@ from command_deck import deck_header, simulate_figures  # noqa: E402
 
 # JUDGED DEVICES
 # Every hv MOS of the core with its cascode bias, and the comparator's
-# preamplifier (tail, input pair, cascodes) with EN high as in a search.
-PREAMP = ("xmt1", "xmt2", "xm1", "xm2", "xmc1", "xmc2")
+# preamplifier (tail, offset trim units, input pair, cascodes) with EN high
+# as in a search.
+PREAMP = ("xmt1", "xmof", "xmo0", "xmo1", "xmo2", "xmo3", "xmo4", "xmo5", "xmo6",
+          "xm1", "xm2", "xmc1", "xmc2")
 MOS = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_hv_[np]mos)\b", re.I)
 
 BODY = """
@@ -42,6 +44,8 @@ Vclr5 clr_bit5 0 {{vdd_logic}}
 Xdrivers vddl 0 set_bit0 set_bit1 set_bit2 set_bit3 set_bit4 set_bit5
 + clr_bit0 clr_bit1 clr_bit2 clr_bit3 clr_bit4 clr_bit5 low high high low
 + set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5 ckset ckclr enset enclr bench_drivers
+Xcalhold vddl 0 calset calclr oset0 oset1 oset2 oset3 oset4 oset5 oset6
++ oclr0 oclr1 oclr2 oclr3 oclr4 oclr5 oclr6 bench_cal_hold
 
 .control
 set num_threads=1

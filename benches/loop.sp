@@ -14,12 +14,13 @@ Xcore vdd 0 pg ng g4 ltop lbot vref_core
 Vloop ng g4 DC 0 AC 0
 Xstartup vdd vddl 0 pg ng por ready vref_startup
 Xladder ltop lbot vref sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5 0 vref_ladder
-Xcomparator vdd vddl 0 pg vtest vref clk en cmp vref_comparator
+Xcomparator vdd vddl 0 pg vtest vref clk en 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 cmp vref_comparator
 Xpad vtest_source vtest vdd 0 bench_pad
 Xload vref 0 bench_load
 
 * SUPPLIES AND HELD INPUTS
-* Tap 32 (code 16) as the level shifters hold it, comparator idle.
+* Tap 32 (code 16) as the level shifters hold it, comparator idle with
+* the calibration switch open and the offset trim at code 64.
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd_logic}
 Vtest vtest_source 0 {vref_target}

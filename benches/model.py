@@ -26,7 +26,8 @@ SOURCES = ["model/vref_model.sv", "benches/model/model_tb.sv"]
 # The core with its start-up drives the ladder, held at tap 32 (SEL5 high),
 # through a 0 V source that reads the output branch current. The comparator
 # is enabled with its clock low, so its preamplifier balance gives the
-# offset. Two lone R1 units give the resistor laws.
+# offset at trim code 64, and at codes 32 and 96 the trim's least step.
+# Two lone R1 units give the resistor laws.
 BLOCKS = """model bench: blocks
 .include {header}
 .include {netlist}
@@ -39,8 +40,9 @@ Xcore vdd 0 pg ng ng ltop_core lbot vref_core
 Xstartup vdd vddl 0 pg ng por ready vref_startup
 Vsense ltop_core ltop 0
 Xladder ltop lbot vref 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0 vref_ladder
-Xcomparator vdd vddl 0 pg inp inn 0 vdd cmp vref_comparator
-Vinn inn 0 {{vref_target}}
+Xcomparator vdd vddl 0 pg inp inn 0 vdd 0 vdd ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6
++ ofsb0 ofsb1 ofsb2 ofsb3 ofsb4 ofsb5 ofsb6 cmp vref_comparator
+{trim_sources}Vinn inn 0 {{vref_target}}
 Vinp inp 0 {{vref_target}}
 
 * R1 UNITS
@@ -66,7 +68,7 @@ while i < length(balance)
   echo "balance$&i = $&b"
   let i = i + 1
 end
-{sweeps}
+{trim_sweeps}{sweeps}
 .endc
 .end
 """
@@ -96,6 +98,42 @@ UNIT_LINES = """  let r = (v(rsil_top)[i] - v(floor)[i]) / {unit_current}
 """
 
 UNIT_CURRENT = 2e-6
+TRIM_BITS = 7
+TRIM_MIDDLE = 64
+TRIM_CODES = (32, 96)
+
+TRIM_SWEEP = """{alters}dc Vinp {offset_low} {offset_high} {offset_step}
+let balance = v(xcomparator.ap) - v(xcomparator.an)
+let i = 0
+while i < length(balance)
+  let b = balance[i]
+  echo "trim{code}_balance$&i = $&b"
+  let i = i + 1
+end
+"""
+
+
+def trim_levels(code):
+    """Offset-trim bit levels of CODE as (OFS, OFSB) source values, LSB first."""
+    bits = [(code >> k) & 1 for k in range(TRIM_BITS)]
+    return [("3.3" if b else "0") for b in bits], [("0" if b else "3.3") for b in bits]
+
+
+def trim_sources():
+    high, low = trim_levels(TRIM_MIDDLE)
+    return "".join(f"Vofs{k} ofs{k} 0 {high[k]}\nVofsb{k} ofsb{k} 0 {low[k]}\n" for k in range(TRIM_BITS))
+
+
+def trim_sweeps(target):
+    text = ""
+    for code in TRIM_CODES:
+        high, low = trim_levels(code)
+        alters = "".join(f"alter Vofs{k} = {high[k]}\nalter Vofsb{k} = {low[k]}\n" for k in range(TRIM_BITS))
+        text += TRIM_SWEEP.format(alters=alters, code=code, offset_low=f"{target - OFFSET_SPAN:.4f}",
+                                  offset_high=f"{target + OFFSET_SPAN:.4f}", offset_step=OFFSET_STEP)
+    high, low = trim_levels(TRIM_MIDDLE)
+    text += "".join(f"alter Vofs{k} = {high[k]}\nalter Vofsb{k} = {low[k]}\n" for k in range(TRIM_BITS))
+    return text
 
 
 def tap_node(tap):
@@ -116,6 +154,7 @@ def blocks_deck(target):
             sweeps += TAP_SWEEP.format(lines=lines)
     return BLOCKS.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                          root=ROOT, unit_current=UNIT_CURRENT, sweeps=sweeps,
+                         trim_sources=trim_sources(), trim_sweeps=trim_sweeps(target),
                          offset_low=f"{target - OFFSET_SPAN:.4f}", offset_high=f"{target + OFFSET_SPAN:.4f}",
                          offset_step=OFFSET_STEP)
 
@@ -164,6 +203,10 @@ def fit_parameters(figures, netlist, target):
     balance = series(figures, "balance", round(2 * OFFSET_SPAN / OFFSET_STEP) + 1)
     inputs = [target - OFFSET_SPAN + k * OFFSET_STEP for k in range(len(balance))]
     params["cmp_offset_v"] = zero_crossing(inputs, balance) - target
+    crossings = [zero_crossing(inputs, series(figures, f"trim{code}_balance", len(inputs))) for code in TRIM_CODES]
+    params["cmp_trim_lsb_v"] = (crossings[0] - crossings[1]) / (TRIM_CODES[1] - TRIM_CODES[0])
+    if not params["cmp_trim_lsb_v"] > 0:
+        raise ValueError("the comparator's offset trim does not lower its balance point as the code rises")
     return params, taps
 
 
@@ -254,7 +297,7 @@ def main():
     print(f"step_max_pct = {step_max:.4f}")
     print(f"step_min_pct = {step_min:.4f}")
     print(f"deviation_pct = {deviation_pct(model[code], values[-1]):.4f}")
-    for name in ("vgs_v", "vgs_t1", "n0", "n_t1", "cmp_offset_v", "i_supply", "vgs_supply"):
+    for name in ("vgs_v", "vgs_t1", "n0", "n_t1", "cmp_offset_v", "cmp_trim_lsb_v", "i_supply", "vgs_supply"):
         print(f"{name} = {params[name]:.6g}")
 
 

@@ -20,6 +20,8 @@ Vddl vddl 0 {{vdd_logic}}
 Vtest vtest_source 0 {{vref_target}}
 Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 + ckset ckclr enset enclr tap bench_static_tap
+Xcalhold vddl 0 calset calclr oset0 oset1 oset2 oset3 oset4 oset5 oset6
++ oclr0 oclr1 oclr2 oclr3 oclr4 oclr5 oclr6 bench_cal_hold
 
 .control
 set num_threads=1

@@ -408,5 +408,33 @@ class LoopTest(DeckTest):
         self.assertFailed(run, ["gain_margin_db", "loop_gain_dc"])
 
 
+class BandNoiseTest(DeckTest):
+    def test_known_answer(self):
+        self.assertFigures(simulate("measure_band_noise.sp"), {"band_noise_mv": 0.016085}, rel=2e-3)
+
+    def test_pole_sets_the_band(self):
+        # a pole at 4 MHz: 4kTR fc (atan(25) - atan(2.5e-6)), 0.031859 mV
+        run = simulate("measure_band_noise.sp", [("let band_pole_hz = 1e6", "let band_pole_hz = 4e6")])
+        self.assertFigures(run, {"band_noise_mv": 0.031859}, rel=2e-3)
+
+    def test_resistance_scales_the_figure(self):
+        # four times the resistance, twice the noise
+        run = simulate("measure_band_noise.sp", [("R1 in out 10k", "R1 in out 40k")])
+        self.assertFigures(run, {"band_noise_mv": 0.032170}, rel=2e-3)
+
+    def test_missing_pole_fails(self):
+        run = simulate("measure_band_noise.sp", [("let band_pole_hz = 1e6\n", "")])
+        self.assertFailed(run, ["band_noise_mv"])
+
+    def test_missing_spectrum_fails(self):
+        run = simulate("measure_band_noise.sp", [("setplot noise1", "setplot noise2")])
+        self.assertFailed(run, ["band_noise_mv"])
+
+    def test_nan_fails(self):
+        run = simulate("measure_band_noise.sp", [after("let band_pole_hz = 1e6",
+                                                       NAN + "let onoise_spectrum[100] = nan")])
+        self.assertFailed(run, ["band_noise_mv"])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -14,9 +14,16 @@ class DeviceListTest(unittest.TestCase):
 
     def test_core_and_preamplifier(self):
         paths = [device[0] for device in headroom.judged_devices(self.netlist)]
-        self.assertEqual(paths, ["xcore.XM1", "xcore.XM4", "xcomparator.XMT1", "xcomparator.XMT2",
-                                 "xcomparator.XM1", "xcomparator.XM2", "xcomparator.XMC1",
-                                 "xcomparator.XMC2"])
+        self.assertEqual(paths, ["xcore.XM1", "xcore.XM4", "xcomparator.XMT1", "xcomparator.XM1",
+                                 "xcomparator.XM2", "xcomparator.XMOF", "xcomparator.XMO0",
+                                 "xcomparator.XMO1", "xcomparator.XMO2", "xcomparator.XMO3",
+                                 "xcomparator.XMO4", "xcomparator.XMO5", "xcomparator.XMO6",
+                                 "xcomparator.XMC1", "xcomparator.XMC2"])
+
+    def test_trim_unit_on_continuation_line(self):
+        unit = [device for device in headroom.judged_devices(self.netlist)
+                if device[0] == "xcomparator.XMO6"]
+        self.assertEqual(unit[0][1:], ("XO6", "PG", "TS", "sg13_hv_pmos"))
 
     def test_continuation_line_and_terminals(self):
         m4 = headroom.judged_devices(self.netlist)[1]
@@ -34,7 +41,7 @@ class DeviceListTest(unittest.TestCase):
 
 class MarginTest(unittest.TestCase):
     JUDGED = [("xcore.XM1", "S1", "PG", "VDD", "sg13_hv_pmos"),
-              ("xcomparator.XM2", "DN", "INN", "TAIL", "sg13_hv_pmos")]
+              ("xcomparator.XM2", "DN", "INN", "SN", "sg13_hv_pmos")]
 
     def figures(self, low, high):
         return {"t0_enable_v": 2.97, "t62_enable_v": 2.97, "t0_vref_v": 0.83, "t62_vref_v": 0.95,

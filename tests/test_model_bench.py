@@ -12,7 +12,7 @@ UNITS = (ROOT / "tests/cases/model_units.spice").read_text()
 TARGET = 0.89
 
 
-def block_figures(n0=1.39, vgs=0.558, offset=0.0004, supply_gain=0.01):
+def block_figures(n0=1.39, vgs=0.558, offset=0.0004, supply_gain=0.01, trim_lsb=0.0002):
     """Block figures of a made-up part whose parameters are known."""
     figures = {}
     temps = list(model.TEMPERATURES)
@@ -36,6 +36,9 @@ def block_figures(n0=1.39, vgs=0.558, offset=0.0004, supply_gain=0.01):
     for k in range(count):
         vinp = TARGET - model.OFFSET_SPAN + k * model.OFFSET_STEP
         figures[f"balance{k}"] = -7 * (vinp - TARGET - offset)
+        for code in model.TRIM_CODES:
+            threshold = offset - trim_lsb * (code - 64)
+            figures[f"trim{code}_balance{k}"] = -7 * (vinp - TARGET - threshold)
     return figures
 
 
@@ -49,6 +52,7 @@ class FitParameters(unittest.TestCase):
         self.assertAlmostEqual(params["vgs_supply"], 2e-4, places=11)
         self.assertAlmostEqual(params["i_supply"], 0.01, delta=2e-4)
         self.assertAlmostEqual(params["cmp_offset_v"], 0.0004, places=9)
+        self.assertAlmostEqual(params["cmp_trim_lsb_v"], 0.0002, places=9)
         self.assertEqual((params["r1_rsil_units"], params["r1_rhigh_units"]), (2, 3))
         self.assertAlmostEqual(taps[0][0], 100e3, delta=1e-3)
         self.assertAlmostEqual(taps[63][0], 100e3 + 500 * 63, delta=1e-3)
@@ -57,6 +61,22 @@ class FitParameters(unittest.TestCase):
     def test_offset_sign(self):
         params, _ = model.fit_parameters(block_figures(offset=-0.0007), UNITS, TARGET)
         self.assertAlmostEqual(params["cmp_offset_v"], -0.0007, places=9)
+
+    def test_trim_step_either_size(self):
+        small, _ = model.fit_parameters(block_figures(trim_lsb=0.00015), UNITS, TARGET)
+        large, _ = model.fit_parameters(block_figures(trim_lsb=0.0003), UNITS, TARGET)
+        self.assertAlmostEqual(small["cmp_trim_lsb_v"], 0.00015, places=9)
+        self.assertAlmostEqual(large["cmp_trim_lsb_v"], 0.0003, places=9)
+
+    def test_reversed_trim_fails(self):
+        with self.assertRaises(ValueError):
+            model.fit_parameters(block_figures(trim_lsb=-0.0002), UNITS, TARGET)
+
+    def test_missing_trim_sweep_fails(self):
+        figures = block_figures()
+        del figures[f"trim{model.TRIM_CODES[1]}_balance5"]
+        with self.assertRaises(ValueError):
+            model.fit_parameters(figures, UNITS, TARGET)
 
     def test_missing_tap_fails(self):
         figures = block_figures()

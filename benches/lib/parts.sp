@@ -36,6 +36,56 @@ Xbenset ENSET DENSET VDDL VSS sg13g2_buf_1
 Xbenclr ENCLR DENCLR VDDL VSS sg13g2_buf_1
 .ends bench_drivers
 
+* CALIBRATION DRIVERS
+* Output buffers of the trim logic for the calibration switch and the
+* comparator's offset trim.
+.subckt bench_cal_drivers VDDL VSS
++ DCALSET DCALCLR DO0 DO1 DO2 DO3 DO4 DO5 DO6 DOC0 DOC1 DOC2 DOC3 DOC4 DOC5 DOC6
++ CALSET CALCLR OSET0 OSET1 OSET2 OSET3 OSET4 OSET5 OSET6 OCLR0 OCLR1 OCLR2 OCLR3 OCLR4 OCLR5 OCLR6
+Xbcalset CALSET DCALSET VDDL VSS sg13g2_buf_1
+Xbcalclr CALCLR DCALCLR VDDL VSS sg13g2_buf_1
+Xboset0 OSET0 DO0 VDDL VSS sg13g2_buf_1
+Xboset1 OSET1 DO1 VDDL VSS sg13g2_buf_1
+Xboset2 OSET2 DO2 VDDL VSS sg13g2_buf_1
+Xboset3 OSET3 DO3 VDDL VSS sg13g2_buf_1
+Xboset4 OSET4 DO4 VDDL VSS sg13g2_buf_1
+Xboset5 OSET5 DO5 VDDL VSS sg13g2_buf_1
+Xboset6 OSET6 DO6 VDDL VSS sg13g2_buf_1
+Xboclr0 OCLR0 DOC0 VDDL VSS sg13g2_buf_1
+Xboclr1 OCLR1 DOC1 VDDL VSS sg13g2_buf_1
+Xboclr2 OCLR2 DOC2 VDDL VSS sg13g2_buf_1
+Xboclr3 OCLR3 DOC3 VDDL VSS sg13g2_buf_1
+Xboclr4 OCLR4 DOC4 VDDL VSS sg13g2_buf_1
+Xboclr5 OCLR5 DOC5 VDDL VSS sg13g2_buf_1
+Xboclr6 OCLR6 DOC6 VDDL VSS sg13g2_buf_1
+.ends bench_cal_drivers
+
+* CALIBRATION HELD
+* As the logic holds them outside a calibration: the switch cleared and the
+* offset trim driven at code 64, each level through 1 kOhm.
+.subckt bench_cal_hold VDDL VSS
++ CALSET CALCLR OSET0 OSET1 OSET2 OSET3 OSET4 OSET5 OSET6 OCLR0 OCLR1 OCLR2 OCLR3 OCLR4 OCLR5 OCLR6
+Vhigh high VSS {vdd_logic}
+Rcalset VSS dcalset 1k
+Rcalclr high dcalclr 1k
+Ro0 VSS do0 1k
+Ro1 VSS do1 1k
+Ro2 VSS do2 1k
+Ro3 VSS do3 1k
+Ro4 VSS do4 1k
+Ro5 VSS do5 1k
+Ro6 high do6 1k
+Roc0 high doc0 1k
+Roc1 high doc1 1k
+Roc2 high doc2 1k
+Roc3 high doc3 1k
+Roc4 high doc4 1k
+Roc5 high doc5 1k
+Roc6 VSS doc6 1k
+Xdrivers VDDL VSS dcalset dcalclr do0 do1 do2 do3 do4 do5 do6 doc0 doc1 doc2 doc3 doc4 doc5 doc6
++ CALSET CALCLR OSET0 OSET1 OSET2 OSET3 OSET4 OSET5 OSET6 OCLR0 OCLR1 OCLR2 OCLR3 OCLR4 OCLR5 OCLR6 bench_cal_drivers
+.ends bench_cal_hold
+
 * STATIC TAP
 * Logic levels for the tap index (2 x code + half) given in volts on TAP,
 * held as the logic holds them after a load: every set or clear input
