@@ -8,7 +8,7 @@ COSIM := build/cosim/vref_trim_cosim.so
 RTL   := rtl/vref_trim.sv rtl/vref_trim_cosim.sv
 
 .PHONY: all cosim ladder layout extracted layout-png trim signoff unit test blocks crossings clean \
-        flow model-params model-record datasheet-plots
+        flow model-params model-record coverage-yield datasheet-plots
 
 all: cosim ladder layout extracted
 
@@ -53,11 +53,14 @@ build/layout/vref_ladder.gds: layout/vref_ladder_sizes.tcl
 # signoff extracts each drawn block (C only); ground_coupling.py lumps the
 # coupling capacitors to ground, which keeps the long transients of
 # signoff/vref.toml within CI's time. The blocks' own configurations
-# simulate Magic's netlist as it is.
+# simulate Magic's netlist as it is, the ladder's with wire resistance, so
+# its C-only netlist is asked for here.
+EXTRACT_VARS_vref_ladder := -D parasitics=c
+
 extracted: $(addprefix build/extracted/,$(addsuffix _grounded.spice,$(DRAWN)))
 
 build/extracted/%_grounded.spice: build/layout/%.gds circuits/%.sp layout/ground_coupling.py
-	$(SIGNOFF) extract signoff/$*.toml $*
+	$(SIGNOFF) extract signoff/$*.toml $* $(EXTRACT_VARS_$*)
 	$(PYTHON) layout/ground_coupling.py build/extracted/$*.spice $@
 
 # LAYOUT PICTURES FOR THE DATASHEET
@@ -116,6 +119,13 @@ model-params: all
 model-record: all
 	$(SIGNOFF) sim benches/dev/record.toml model --corner tt --samples 20 -j 2 --out build/record/sim
 	$(PYTHON) benches/dev/model_record.py
+
+# COVERAGE YIELD AT THE SHEET SPLIT
+# Outside CI, about 30 minutes on 3 cores. Model fits over a mismatch run
+# and a grid of the two sheets at each MOS corner, then 10,000 model parts a
+# corner trimmed by the trim logic; writes doc/coverage_yield.md.
+coverage-yield: all
+	$(PYTHON) benches/dev/coverage_yield.py
 
 # DATASHEET CURVES
 # Outside CI. matplotlib is installed here when missing; the histogram needs
