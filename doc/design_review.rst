@@ -264,3 +264,91 @@ Cases of the model and logic work
        from the synchronised signal.
      - ``logic`` (logic_bench); ``reset`` (logic_reset); ``search``,
        ``search_range`` and ``brownout`` through d_cosim
+
+Findings of the review of the drawn blocks
+------------------------------------------
+
+The numbers are those of the review's list. Findings 18 to 21 and 23 concern
+the low-noise output and the drawn comparator, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The trim segments' mirrored units were joined by nested Metal2
+       tracks 0.2 um wide and up to about 150 um long, in series with the
+       reference current. The extraction was capacitance only. With Magic's
+       wire resistance the code 0 to 1 step grew from 1024 to 1219 Ohm,
+       trim_step read 0.555% and trim_step_split 0.684% at fast_hot, and
+       the half-step tap of segment 0 sat at 38% of its step.
+     - serious
+     - The ladder is redrawn as two mirrored strings of narrow units in
+       parallel, neighbours joined at their pads, so no long wire carries
+       the reference current, and each half tap is taken at the middle of
+       its segment. The ladder's own configuration extracts it with wire
+       resistance.
+     - ``signoff/vref_ladder.toml``: ``ladder_codes`` on the rc extraction
+       at every corner (ladder_step, ladder_monotonic, ladder_step_split),
+       DRC and LVS of the drawn ladder
+   * - 17
+     - No ladder of rhigh segments covers both sheet splits at one corner.
+       At ff with rhigh 1020 and rsil 7.98 Ohm a square the margin is
+       -1.59% and RANGE rejects the part, while the row written for that
+       corner used both sheets high and called it the lowest VREF.
+     - serious
+     - The about of trim_coverage_ff_wcs is corrected, the split is
+       printed as a stretch row, and coverage is stated as a yield from the
+       model over the kit's statistical sheet spread, the MOS corners and
+       the mismatch run.
+     - ``trim`` (stretch row trim_coverage_ff_split, listed in
+       ``signoff/pending``); ``make coverage-yield``
+       (``doc/coverage_yield.md``)
+   * - 22
+     - The step rows never saw mismatch, although each segment is two small
+       rhigh units.
+     - moderate
+     - The codes bench over the fixed-seed mismatch run at tt.
+     - ``codes`` over 20 samples (trim_step_mismatch,
+       trim_monotonic_mismatch)
+   * - 24
+     - The comparator's offset outgrew half a step once the preamplifier's
+       gain was lowered for headroom: a mismatch sample landed 0.70%
+       (1.6 steps) from VTEST.
+     - serious
+     - A 7-bit offset trim in the preamplifier (a current DAC steered
+       between the pair's degenerated sources) and a calibration through
+       the latch before each search, with both inputs on the tap
+       (``doc/notes/comparator-offset-trim.md``). The search is judged by
+       its residual beyond half the local step.
+     - ``search`` at every corner and over mismatch (search_residual,
+       search_residual_mismatch); ``logic`` (the calibration's cases);
+       planted fault offset_trim_weights; ``benches/dev/comparator_trim.sp``
+       for the trim's range and step at each corner
+   * - 25
+     - Averaging a normal and an input-swapped search rounds wrongly: with
+       +5 mV of offset and VTEST a quarter step either side of a half tap
+       both cases give codes 17 and 14, and RANGE is wrong at the ends.
+     - serious
+     - Not adopted; the calibration of finding 24 instead.
+     - as 24
+   * - 26
+     - Taking each decision twice cancels nothing once the offset exceeds a
+       step: the two decisions disagree at three neighbouring half taps.
+     - moderate
+     - Not adopted; the calibration of finding 24 instead.
+     - as 24
+   * - 27
+     - A flat 0.3% accuracy budget for the search cannot be met at every
+       corner, because half of a 0.477% step plus 0.7 mV is 0.32%.
+     - moderate
+     - The row is the residual beyond half the local step, at most 0.7 mV.
+       The noise that a transient cannot show is estimated by .noise at
+       VREF, weighted by the preamplifier's output pole, and printed.
+     - ``search`` (search_residual, search_residual_mismatch); ``noise``
+       (band_noise_mv)

@@ -91,13 +91,14 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPI
 | `make trim` | main job: builds the trim logic for co-simulation, draws and extracts the core and the ladder, and runs the whole-circuit trim at typical, one run without mismatch samples (`signoff sim signoff/vref.toml search --corner tt --samples 0`) |
 | `make test` | test command: unit tests of the project's own measurement code, `signoff run` whole on each configuration in `signoff/` (`vref.toml`, `vref_core.toml`, `vref_ladder.toml`), and the pending list; ends with `N passed, N failed` |
 | `make layout` | the GDS of the drawn blocks under `build/layout/` |
-| `make extracted` | signoff's extraction of each drawn block, and the same netlist with its coupling capacitance lumped to ground, which `signoff/vref.toml` simulates |
+| `make extracted` | signoff's C-only extraction of each drawn block, and the same netlist with its coupling capacitance lumped to ground, which `signoff/vref.toml` simulates |
 | `make layout-png` | the layout pictures in `doc/img/` |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.md` (about 13 minutes on 8 cores) |
 | `make blocks` | the block benches of the first cut at tt |
 | `make flow` | the trim logic alone through the stock OpenROAD flow and OpenSTA (`benches/flow.py`), in `build/flow` |
 | `make model-params` | the model bench's fit at tt, copied to `tests/cases/model_params_tt.txt` for the logic bench |
 | `make model-record` | outside CI: the model bench over the 20 mismatch samples at tt, then 1,000 model parts trimmed by the trim logic, written to `doc/model_record.md` (about 12 minutes on 2 cores) |
+| `make coverage-yield` | outside CI: model fits on a grid of the two sheet resistances at each MOS corner, then 10,000 model parts a corner drawn from the kit's statistical sheet spread and the mismatch run, each trimmed by the trim logic; the share of parts that raise RANGE and the trimmed accuracy of the rest, written to `doc/coverage_yield.md` (about 11 minutes on 3 cores) |
 | `make datasheet-plots` | outside CI: the curves of `doc/datasheet.md` in `doc/img/`, after `make model-record`; it installs matplotlib from PyPI when missing |
 
 `.ci/run` installs what is missing (the klayout Python module among it) and calls `make test`. `PDK_ROOT` and `FLOW_HOME` must name the kit's folder and OpenROAD-flow-scripts' `flow` folder.
@@ -120,10 +121,10 @@ R1 and the R2 base are both about 61% rsil and 39% rhigh by resistance (14 rsil 
 | start-up | `circuits/vref_startup.sp` | VDD VDDL VSS PG NG POR READY | senses NG low, pulls PG down until the core runs, POR at 3.3 V, READY at 1.2 V |
 | ladder | `circuits/vref_ladder.sp` | LTOP LBOT VREF SEL[5:0] SELB[5:0] VSS | R2 base, 31 two-unit rhigh segments of graded length, 6-level tree of 126 hv NMOS switches into VREF |
 | level shifter | `circuits/vref_level_shifter.sp` | VDD VDDL VSS SET CLR PRE Q QB | cross-coupled hv latch, lv set/clear pull-downs under hv cascodes gated by VDDL, preset by PRE |
-| comparator | `circuits/vref_comparator.sp` | VDD VDDL VSS PG INP INN CLK EN OUT | PMOS-input hv preamplifier biased from PG, StrongARM latch, SR latch, 1.2 V output |
-| top | `circuits/vref_top.sp` | VDD VDDL VSS VREF VTEST SET[5:0] CLR[5:0] CKSET CKCLR ENSET ENCLR CMP READY | the blocks with eight level shifters; included by the benches |
+| comparator | `circuits/vref_comparator.sp` | VDD VDDL VSS PG INP INN CLK EN CAL CALB OFS[6:0] OFSB[6:0] OUT | PMOS-input hv preamplifier biased from PG with degenerated sources and a 7-bit offset trim (a current DAC steered between them), a calibration switch that puts both inputs on INN, StrongARM latch, SR latch, 1.2 V output |
+| top | `circuits/vref_top.sp` | VDD VDDL VSS VREF VTEST SET[5:0] CLR[5:0] CKSET CKCLR ENSET ENCLR CALSET CALCLR OSET[6:0] OCLR[6:0] CMP READY | the blocks with sixteen level shifters; included by the benches |
 
-The ladder tap index is 2 x code + half. Six level shifters carry it, a seventh the comparator clock and an eighth the comparator enable. POR presets them to tap 32 (code 16), clock low and enable low, so VREF sits at its untrimmed mid value before the 1.2 V rail exists.
+The ladder tap index is 2 x code + half. Six level shifters carry it, a seventh the comparator clock, an eighth the comparator enable, a ninth the calibration switch and seven more the offset trim code. POR presets them to tap 32 (code 16), clock low, enable low, calibration off and offset code 64, so VREF sits at its untrimmed mid value before the 1.2 V rail exists.
 
 ### Layout
 
@@ -132,13 +133,13 @@ The core and the ladder are drawn by Magic Tcl scripts (`layout/vref_core.tcl`, 
 | cell | size | matching |
 |---|---|---|
 | `vref_core` | 96.1 x 329.1 um | M6 (24 units) and M7 in a 5 x 5 common-centroid array inside a ring of dummies, M7 in the centre; M4 and M5 as M4 M5 M5 M4; M1 to M3 interdigitated with dummies at the ends; each PMOS cascode in its own well; R1's rsil and rhigh units as arrays with end dummies along the east edge |
-| `vref_ladder` | 209.5 x 223.4 um | the R2 base's rsil and rhigh units as arrays with end dummies along the west edge, in the orientation of R1, so the two face each other; trim units 2k and 2k+1 in mirrored slots of one row, so every step has its centroid at the row's middle; the tap tree beside the row |
+| `vref_ladder` | 239.6 x 223.4 um | the R2 base's rsil and rhigh units as arrays with end dummies along the west edge, in the orientation of R1, so the two face each other; the trim segments as two strings in parallel, A running east from the middle of one row and B mirroring it to the west, so every step has its centroid at the row's middle; neighbouring units of a string joined at their pads, so no long wire carries the reference current, and the strings tied at every tap; the tap tree beside the row |
 
 Units run north-south in both cells. Every N+ area outside a well has a substrate tie within 20 um, and every port is labelled on metal. The 120 um devices are drawn as two fingers, because each finger is a device in the extracted netlist of the long transients (`doc/notes/extracted-cost.md`). Pictures: `doc/img/vref_core.png`, `doc/img/vref_ladder.png` (`make layout-png`).
 
 ### Trim logic
 
-`rtl/vref_trim.sv` keeps one code register. A search runs MSB first with four clock cycles a bit (drive the trial, two settling cycles, one comparator clock) and judges trial code c at the half-step tap c - 1/2, so it returns the nearest code. TRIM, LOAD and CODE_IN pass through two-flop synchronisers, as READY does, so a search starts on the third rising clock edge after TRIM rises and a field code is taken on the third edge after LOAD rises, with CODE_IN steady while LOAD is high. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span from code 0 to code 31. A search starts only while READY is high; a request made earlier waits, and a READY drop during a search abandons it and starts again once READY returns. The register is written by a search or by CODE_IN while LOAD is high (a field load also clears DONE and RANGE), and is driven into the level shifters whenever READY is high, so a core restart that preset code 16 is overwritten within two cycles.
+`rtl/vref_trim.sv` keeps one code register and the comparator's offset trim code. Each search starts with a calibration: CAL puts both preamplifier inputs on tap 31, the first trial's half tap, and seven latch decisions set the offset trim MSB first (16 clock cycles), which the search then keeps (`doc/notes/comparator-offset-trim.md`). A search runs MSB first with four clock cycles a bit (drive the trial, two settling cycles, one comparator clock) and judges trial code c at the half-step tap c - 1/2, so it returns the nearest code. TRIM, LOAD and CODE_IN pass through two-flop synchronisers, as READY does, so a search starts on the third rising clock edge after TRIM rises and a field code is taken on the third edge after LOAD rises, with CODE_IN steady while LOAD is high. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span from code 0 to code 31. A search starts only while READY is high; a request made earlier waits, and a READY drop during a search abandons it and starts again once READY returns. The register is written by a search or by CODE_IN while LOAD is high (a field load also clears DONE and RANGE), and is driven into the level shifters whenever READY is high, so a core restart that preset code 16 is overwritten within two cycles.
 
 | port | dir | function |
 |---|---|---|
@@ -149,6 +150,8 @@ Units run north-south in both cells. Every N+ area outside a well has a substrat
 | cmp | in | 1 when VTEST is above the selected tap |
 | set[5:0], clr[5:0] | out | tap index into level shifters 1 to 6, never both high |
 | clk_set, clk_clr, en_set, en_clr | out | comparator clock and enable through level shifters 7 and 8 |
+| cal_set, cal_clr, ofs_set[6:0], ofs_clr[6:0] | out | calibration switch and offset trim code through level shifters 9 to 16 |
+| offset[6:0] | out | calibrated offset trim code |
 | code[4:0], done, range | out | search result, completion and out-of-range flag |
 | valid | out | the level shifters hold the register's code |
 
@@ -166,11 +169,12 @@ Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with 
 
 | bench | what it runs | figures | time a run (tt / slow_cold / fast_hot) |
 |---|---|---|---|
-| codes | DC sweep of the tap index over the 32 codes; also with rsil and rhigh apart | step_max_pct, step_min_pct, cover_margin_pct | 8 / 67 / 4 s |
+| codes | DC sweep of the tap index over the 32 codes; also with rsil and rhigh apart, and over the 20 mismatch samples | step_max_pct, step_min_pct, cover_margin_pct | 8 / 67 / 4 s |
+| ladder_codes, in `signoff/vref_ladder.toml` as its `codes` | the core, start-up and the drawn ladder extracted with wire resistance, the tap selects from ideal sources at the level shifters' levels; DC sweep over the 32 codes, also with rhigh 1700 and rsil 6.02 | step_max_pct, step_min_pct | 85 s for the whole configuration, 3 corners and the split on 8 cores |
 | trim | command (`benches/trim.py`): nearest code at 27 C, 3.3 V, then -40 to 125 C in 15 C steps at 2.97, 3.3 and 3.63 V | deviation_pct, cover_margin_pct, untrimmed_*, code | 29 / 25 / 23 s, 31 s a mismatch sample |
 | line | DC sweep of VDD 2.97 to 3.63 V at codes 0, 16, 31 | shift_pct | 11 / 11 / 12 s |
-| search | whole circuit, trim logic under d_cosim (Verilator), 5-bit search against VTEST = 0.890 V, 52 us | error_pct, code, kick_mv | 203 / 233 / 172 s, 173 s a mismatch sample |
-| search_range | two searches, VTEST 20% below and 20% above the target | range_low, range_high | 341 / 412 / 323 s |
+| search | whole circuit, trim logic under d_cosim (Verilator), offset calibration and 5-bit search against VTEST = 0.890 V, 62 us | error_pct, code, kick_mv, residual_mv, local_step_mv, offset_code | 203 / 233 / 172 s, 173 s a mismatch sample |
+| search_range | two calibrated searches, VTEST 20% below and 20% above the target, 108 us | range_low, range_high | 341 / 412 / 323 s |
 | brownout | field load of code 5, VDD dips to 2.0 V and then to 0.3 V for 20 us each with VDDL up | loaded_error_pct, error_pct, deep_error_pct, deep_ready_fell | 218 / 243 / 177 s |
 | startup | 10 us VDD ramp from 0 V, VDDL off, 300 us | settle_us, final_error_pct | 20 / 21 / 18 s |
 | startup_forced | core clamped at zero current at steady VDD, released at 5 us | error_pct | 19 / 19 / 14 s |
@@ -178,8 +182,8 @@ Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with 
 | iq | transient after start-up, comparator clock stopped | supply_ua | 24 s (tt only) |
 | loop | .ac of the core with the probe `Vloop` between NG and the M4 gate, in the bench's own top | gain_margin_db | 2 / 3 / 1 s |
 | psrr | .ac of VDD at code 16 | psrr_1khz_db | 2 / 3 / 1 s |
-| noise | .noise at code 16, 10 Hz to 100 kHz | output_uv | 2 / 2 / 1 s |
-| headroom | command (`benches/headroom.py`): operating points at 2.97 V at taps 0 and 62, comparator enabled, VTEST following VREF; VDS - VDSsat of every hv MOS of the core and of the preamplifier | headroom_mv, worst device named in the log | 7 / 7 / 3 s |
+| noise | .noise at code 16, 10 Hz to 100 kHz; and to 100 MHz weighted by the preamplifier's output pole (1.9 MHz), the noise that each decision of a search carries | output_uv, band_noise_mv | 2 / 2 / 1 s |
+| headroom | command (`benches/headroom.py`): operating points at 2.97 V at taps 0 and 62, comparator enabled, VTEST following VREF; VDS - VDSsat of every hv MOS of the core and of the preamplifier, its offset trim units included | headroom_mv, worst device named in the log | 7 / 7 / 3 s |
 | rules | command (`benches/rules.py`): the kit's rules LU.b and wide-metal spacing measured on both drawn GDS by `benches/rules_measure.py` | lu_b_violations, wide_space_violations | 2 s |
 | model | command (`benches/model.py`): block runs of the core with its start-up, the ladder, the comparator and two R1 units from -40 to 125 C at three supplies; the fit; the model in Icarus against the whole circuit at the trimmed code and codes 0, 16 and 31 | error_mv, step_max_pct, deviation_pct, the fitted parameters | 56 / 55 / 55 s (on 1 core outside CI) |
 | logic | command (`benches/logic.py`): the trim logic against the model in Icarus, 148 self-checking cases (every code, both sides of every half-step boundary, the ends and outside the span, field loads, TRIM before READY, READY drops at every bit, LOAD and reset during a search) | failures, cases | under 1 s |
@@ -196,10 +200,10 @@ The figures written in the decks' `.control` blocks come from one shared copy of
 |---|---|
 | `circuits/` | one block a file as a SPICE subcircuit; `vref_ladder.sp` is generated by `gen_ladder.py`, and `vref_top.sp` joins the blocks for the benches |
 | `layout/` | the Magic Tcl scripts of the drawn blocks, `vref_ladder_sizes.tcl` (generated by `circuits/gen_ladder.py` with the netlist), `resistor_layers.py`, `ground_coupling.py` and `layout_png.py` |
-| `rtl/` | `vref_trim.sv`, the search and code hold, and `vref_trim_cosim.sv`, its one-vector wrapper for d_cosim |
+| `rtl/` | `vref_trim.sv`, the calibration, search and code hold, and `vref_trim_cosim.sv`, its two-vector wrapper for d_cosim |
 | `model/` | `vref_model.sv`, the real-number model of the reference |
 | `flow/` | `config.mk`, `vref_trim.sdc`, `run.sh` and the flow's hook scripts for the stock OpenROAD flow |
 | `benches/` | the sign-off benches, their shared parts in `lib/`, the shared deck measurements in `measure/`, the testbenches of the logic and the model in `logic/` and `model/`, and `dev/` with the block benches, the crossings run, the 1,000-part record and the datasheet plots |
 | `signoff/` | `vref.toml` (the whole reference, kind models), `vref_core.toml` and `vref_ladder.toml` (the drawn blocks, kind analog), the locked limits and corners, and `pending` |
-| `doc/` | `datasheet.md`, `design_review.rst`, `crossings.md` (generated by `make crossings`), `model_record.md` (generated by `make model-record`), the design notes in `notes/` and the pictures in `img/` |
+| `doc/` | `datasheet.md`, `design_review.rst`, `crossings.md` (generated by `make crossings`), `model_record.md` (generated by `make model-record`), `coverage_yield.md` (generated by `make coverage-yield`), the design notes in `notes/` and the pictures in `img/` |
 | `tests/` | unit tests, their inputs in `cases/`, planted faults in `faults/` |

@@ -91,21 +91,24 @@ The curves were made by `make model-record` and `make datasheet-plots` on the so
 
 ## Trim
 
-A search runs MSB first, four clock cycles a bit: the trial tap is driven, two cycles let VREF settle through the tree into the comparator's input, and one cycle clocks the comparator. Trial code c is judged at the half-step tap between codes c - 1 and c, so the search returns the code nearest VTEST. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span. TRIM, LOAD and CODE_IN pass two-flop synchronisers, as READY does. A search starts only while READY is high, and a READY drop during a search abandons it and starts again from the MSB once the core is back.
+Each search starts with a calibration of the comparator's offset. CAL puts both preamplifier inputs on the first trial's half tap, and a 7-bit successive approximation of the latch's own decisions, MSB first, sets an offset trim in the preamplifier (a current DAC steered between the pair's degenerated sources, about 0.2 mV a code and at least 10.6 mV either side of code 64 at every corner, see `doc/notes/comparator-offset-trim.md`). CAL is then released, and the code is held through the search and kept for the next one; the trim is idle while EN is low. The first calibration bit has the search's two settling cycles and each later bit two cycles, so the calibration takes 16 cycles.
+
+The search then runs MSB first, four clock cycles a bit: the trial tap is driven, two cycles let VREF settle through the tree into the comparator's input, and one cycle clocks the comparator. Trial code c is judged at the half-step tap between codes c - 1 and c, so the search returns the code nearest VTEST. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span. TRIM, LOAD and CODE_IN pass two-flop synchronisers, as READY does. A search starts only while READY is high, and a READY drop during the calibration or the search abandons it and starts again with the calibration once the core is back, because POR presets the offset trim to code 64.
 
 ### Tester procedure
 
-1. Power VDD and VDDL, hold rst_n low for at least three clock cycles, then release it. VREF is within 1% of its final value 10.6 us after a 10 us VDD ramp at the slowest corner, and READY follows the core.
+1. Power VDD and VDDL, hold rst_n low for at least three clock cycles, then release it. With a 10 us VDD ramp from 0 V, VREF is within 1% of its final value 10.58 us after the ramp starts at the slowest corner (slow_cold), that is 0.58 us after VDD reaches its final value, and READY follows the core.
 2. Drive VTEST to the chosen VREF (0.890 V) through the probe. The probe must not drive VTEST before VDD is up, because the pad's ESD diode would then feed the rail.
-3. Raise TRIM and hold it for at least two clock cycles. DONE rises 23 clock cycles after TRIM rises (27 when the result is code 0 or code 31), or after READY if TRIM came first.
+3. Raise TRIM and hold it for at least two clock cycles. The comparator is calibrated and the search follows. DONE rises 38 clock cycles after TRIM rises (42 when the result is code 0 or code 31), or after READY if TRIM came first. VTEST must stay steady from TRIM until DONE, although the calibration does not read it.
 4. Reject the part if RANGE is high. Otherwise read CODE and program it into the part's code storage.
 5. In the field, drive the stored code on CODE_IN and raise LOAD for at least three clock cycles, with CODE_IN steady while LOAD is high. The code is taken on the third rising edge after LOAD rises, DONE and RANGE are cleared, and VALID rises once the level shifters hold it.
 
 | step | clock cycles at 1 MHz | time |
 |---|---|---|
 | reset | 3 | 3 us |
-| search, codes 1 to 30 | 23 | 23 us |
-| search, codes 0 and 31 | 27 | 27 us |
+| TRIM to the end of the calibration | 19 | 19 us |
+| TRIM to DONE, codes 1 to 30 | 38 | 38 us |
+| TRIM to DONE, codes 0 and 31 | 42 | 42 us |
 | field load to VALID | 5 | 5 us |
 
 ## Model
@@ -129,6 +132,6 @@ Over 1,000 model parts with the spread of the mismatch run at tt, every part tri
 | block | size | area | state |
 |---|---|---|---|
 | core (`vref_core`) | 96.1 x 329.1 um | 31,636 um2 | drawn, DRC clean, LVS match |
-| ladder and tap tree (`vref_ladder`) | 209.5 x 223.4 um | 46,804 um2 | drawn, DRC clean, LVS match |
+| ladder and tap tree (`vref_ladder`) | 239.6 x 223.4 um | 53,538 um2 | drawn, DRC clean, LVS match |
 | trim logic (`vref_trim`) | | 12,155 um2 core area (21,475 um2 die) | placed and routed by the stock flow, 377 cells |
-| start-up, eight level shifters, comparator | | not drawn | schematic |
+| start-up, sixteen level shifters, comparator | | not drawn | schematic |
