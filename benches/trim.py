@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: nearest code at 27 C and 3.3 V, then VREF over temperature and supply."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -40,12 +41,20 @@ while k < 32
 end
 """
 
+# The operating point at the corner's own temperature settles the level
+# shifters on the new tap, and the sweep starts at the end nearer to that
+# temperature. Swept upwards from -40 C at fast_hot, the tap 62 sweep after
+# tap 32 lost Newton at 35 C (doc/notes/model-sweep-convergence.md). The
+# figures are printed from -40 C up either way.
 SWEEP = """alter Vtap = {tap}
 alter Vdd = {supply}
-dc temp -40 125 15
+op
+dc temp {first} {last} {step}
+let count = length(v(vref))
 let i = 0
-while i < length(v(vref))
-  let v = v(vref)[i]
+while i < count
+  let k = {index}
+  let v = v(vref)[k]
   echo "{name}$&i = $&v"
   let i = i + 1
 end
@@ -64,8 +73,16 @@ def simulate(name, title, body):
     return simulate_figures("trim", name, deck_header(f"trim bench: {title}") + BODY.format(body=body))
 
 
-def sweep_body(code, prefix):
-    return "".join(SWEEP.format(tap=2 * code, supply=supply, name=f"{prefix}{index}_")
+def sweep_body(code, prefix, corner_celsius=None):
+    """Deck lines for VREF at CODE over TEMPERATURES at each supply, printed as PREFIX<supply>_<temperature>."""
+    if corner_celsius is None:
+        corner_celsius = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    low, high, step = TEMPERATURES[0], TEMPERATURES[-1], TEMPERATURES.step
+    if corner_celsius > 27:
+        order = dict(first=high, last=low, step=-step, index="count - 1 - i")
+    else:
+        order = dict(first=low, last=high, step=step, index="i")
+    return "".join(SWEEP.format(tap=2 * code, supply=supply, name=f"{prefix}{index}_", **order)
                    for index, supply in enumerate(SUPPLIES))
 
 
