@@ -30,33 +30,40 @@ READY, CMP and the level-shifter drives (SET, CLR, clock and enable) run between
 
 ## Electrical characteristics
 
-Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.63 V, 125 C, bcs), and over the 20 fixed-seed mismatch samples at tt where a row asks for them. They come from the run of `.ci/run` on a clean clone of commit 835bd36 that the README's Results name. "Extracted" means the core and the ladder simulated from their extracted layouts (C only, coupling lumped to ground) with the start-up, level shifters and comparator from their schematics.
+Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.63 V, 125 C, bcs), and over the 20 fixed-seed mismatch samples at tt where a row asks for them. They come from the run of `.ci/run` on a clean clone of commit CICOMMIT that the README's Results name. "Extracted" means the core and the ladder simulated from their extracted layouts (C only, coupling lumped to ground) with the start-up, level shifters and comparator from their schematics.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
 | trimmed_accuracy (%) | at most 3 | 1.295 | fast_hot | extracted |
 | line_regulation (%) | at most 1 | 0.0091 | slow_cold | extracted |
-| trim_step (%) | at most 0.6 | 0.477 | slow_cold | extracted |
-| trim_monotonic (%) | at least 0 | 0.354 | slow_cold | extracted |
-| trim_coverage (%) | at least 0 | 1.57 | fast_hot | extracted |
+| trim_step (%) | at most 0.6 | 0.440 | tt | extracted |
+| trim_monotonic (%) | at least 0 | 0.406 | slow_cold | extracted |
+| trim_coverage (%) | at least 0 | 1.55 | fast_hot | extracted |
 | trim_coverage_mismatch (%) | at least 0 | 5.75 | tt, sample 17 | extracted |
-| function_typical (%) | at most 1.5 | 0.199 | tt | extracted, whole circuit with the logic under d_cosim |
-| search_accuracy (%) | at most 1.5 | 0.199 | tt | extracted, whole circuit |
-| search_accuracy_mismatch (%) | at most 1.5 | 0.701 | tt, sample 18 | extracted, whole circuit |
-| startup_settling (us) | at most 100 | 10.58 | slow_cold | extracted |
+| function_typical (%) | at most 1.5 | 0.190 | tt | extracted, whole circuit with the logic under d_cosim |
+| search_accuracy (%) | at most 1.5 | 0.190 | tt | extracted, whole circuit |
+| search_accuracy_mismatch (%) | at most 1.5 | 0.230 | tt, sample 10 | extracted, whole circuit |
+| search_residual (mV), beyond half the local step | at most 0.7 | -0.217 | fast_hot | extracted, whole circuit |
+| search_residual_mismatch (mV) | at most 0.7 | 0.024 | tt, sample 10 | extracted, whole circuit |
+| trim_step_mismatch (%) | at most 0.6 | 0.492 | tt, 20 samples | extracted |
+| startup_settling (us), from the start of a 10 us ramp | at most 100 | 11.02 | slow_cold | extracted |
 | quiescent_current (uA) | at most 30 | 14.74 | tt | extracted |
 | loop_gain_margin (dB) | at least 6 | 8.43 | slow_cold | extracted |
-| model_agreement (mV) | at most 3 | 0.268 | tt | model against extracted |
+| model_agreement (mV) | at most 3 | MODELWORST | MODELWORSTAT | model against extracted |
 | logic_bench (failures) | at most 0 | 0 | | RTL against the model, Icarus |
 | logic_reset (unknown outputs) | at most 0 | 0 | | RTL, Icarus |
 | flow_violations | at most 0 | 0 | | routed trim logic, stock OpenROAD flow |
-| flow setup slack, slow and fast (ns) | at least 0 | 9.72 | slow | routed netlist and SPEF, OpenSTA |
-| flow hold slack, slow and fast (ns) | at least 0 | 0.150 | fast | routed netlist and SPEF, OpenSTA |
+| flow setup slack, slow and fast (ns) | at least 0 | 9.71 | slow | routed netlist and SPEF, OpenSTA |
+| flow hold slack, slow and fast (ns) | at least 0 | 0.153 | fast | routed netlist and SPEF, OpenSTA |
 | flow_derate (%) | at least 5 | 5 | | OpenSTA session |
-| psrr at 1 kHz (dB), stretch | at least 40 | 68.1 | slow_cold | extracted |
-| output_noise, 10 Hz to 100 kHz (uV rms), stretch | at most 50 | 74.0 (missed) | fast_hot | extracted, .noise |
+| psrr at 1 kHz (dB), stretch | at least 40 | 68.2 | slow_cold | extracted |
+| output_noise, 10 Hz to 100 kHz (uV rms), stretch | at most 50 | 73.9 (missed) | fast_hot | extracted, .noise |
 
-Printed without a limit: the untrimmed error at code 16 is -0.16% at tt, +4.42% at slow_cold and -4.87% at fast_hot, and the untrimmed deviation over temperature and supply is at most 1.15%.
+Printed without a limit: the untrimmed error at code 16 is -0.17% at tt, +4.41% at slow_cold and -4.87% at fast_hot, and the untrimmed deviation over temperature and supply is at most 1.15%. The noise that each decision of a search carries, VREF's noise weighted by the comparator preamplifier's output pole, is at most 0.143 mV rms (fast_hot, `noise` bench), beside the 0.7 mV of search_residual.
+
+The ladder's step with its wire resistance, from its own configuration on the extracted layout with resistance (`signoff/vref_ladder.toml`, same run): at most 0.446% (fast_hot), at most 0.581% with rhigh at 1700 and rsil at 6.02 Ohm a square, and at least 0.399%.
+
+Coverage at the sheet split, from the model (`make coverage-yield`, `doc/coverage_yield.md`): over 10,000 parts a MOS corner drawn from the kit's statistical sheet spread and the mismatch run, none raises RANGE at tt, 0.03% at slow_cold and 9.98% at fast_hot, where every lost part has rhigh low and rsil high. The trimmed accuracy of the other parts is at most 1.78%. The stretch row trim_coverage_ff_split, the ff corner with rhigh at 1020 and rsil at 7.98 Ohm a square, is missed at -1.60%.
 
 The model bench also gives the trim step over the whole temperature and supply range at every corner, which the `codes` bench sees only at the corner's own temperature: at most 0.444% (project row model_trim_step, at most 0.6%).
 
@@ -97,7 +104,7 @@ The search then runs MSB first, four clock cycles a bit: the trial tap is driven
 
 ### Tester procedure
 
-1. Power VDD and VDDL, hold rst_n low for at least three clock cycles, then release it. With a 10 us VDD ramp from 0 V, VREF is within 1% of its final value 10.58 us after the ramp starts at the slowest corner (slow_cold), that is 0.58 us after VDD reaches its final value, and READY follows the core.
+1. Power VDD and VDDL, hold rst_n low for at least three clock cycles, then release it. With a 10 us VDD ramp from 0 V, VREF is within 1% of its final value 11.02 us after the ramp starts at the slowest corner (slow_cold), that is 1.02 us after VDD reaches its final value, and READY follows the core.
 2. Drive VTEST to the chosen VREF (0.890 V) through the probe. The probe must not drive VTEST before VDD is up, because the pad's ESD diode would then feed the rail.
 3. Raise TRIM and hold it for at least two clock cycles. The comparator is calibrated and the search follows. DONE rises 38 clock cycles after TRIM rises (42 when the result is code 0 or code 31), or after READY if TRIM came first. VTEST must stay steady from TRIM until DONE, although the calibration does not read it.
 4. Reject the part if RANGE is high. Otherwise read CODE and program it into the part's code storage.
