@@ -22,7 +22,7 @@ An always-on, production-trimmed voltage reference for an SG13G2 automotive cont
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (which calls the README's test command, `make test`) on a clean clone of commit CICOMMIT with HOME empty, on 2026-12-26 (`build/signoff/*/spec/values.csv` of that run). It ended `CIPASSED passed, CIFAILED failed` in CITIME of wall time on 8 cores, over the 30 minutes that this README allows (listed in `signoff/pending` as ci_time). The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. The ladder's wire resistance is in the ladder's own configuration (`signoff/vref_ladder.toml`, below), not in these whole-circuit runs, to keep CI's time. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
+Every figure below is from one run of `.ci/run` (which calls the README's test command, `make test`) on a clean clone of commit 556cd5d with HOME empty, on 2026-12-26 (`build/signoff/*/spec/values.csv` of that run). It ended `217 passed, 0 failed` and SIGNOFF PASS for all three configurations, in 49 min 28 s of wall time on 8 cores, over the 30 minutes that this README allows (listed in `signoff/pending` as ci_time); for its first 28 minutes `make model-record` ran beside it on two of the cores. The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. The ladder's wire resistance is in the ladder's own configuration (`signoff/vref_ladder.toml`, below), not in these whole-circuit runs, to keep CI's time. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
 
 | row | limit | tt | slow_cold | fast_hot | netlist | status |
 |---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below is from one run of `.ci/run` (which calls the README's test c
 | loop_gain_margin (dB) | at least 6 | 8.51 | 8.43 | 8.62 | core, ladder extracted | met |
 | psrr (dB), stretch | at least 40 | 69.8 | 68.2 | 70.0 | core, ladder extracted | met |
 | output_noise (uV rms), stretch | at most 50 | 68.7 | 65.4 | 73.9 | core, ladder extracted | missed (pending) |
-| model_agreement (mV) | at most 3 | 0.134 | 0.154 | MODELFH | model against core, ladder extracted | met |
+| model_agreement (mV) | at most 3 | 0.134 | 0.154 | 0.098 | model against core, ladder extracted | met |
 | logic_bench (failures of 164 cases) | at most 0 | 0 | | | RTL against the model, Icarus | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | RTL in Icarus | met |
 | flow_violations (routing and antenna) | at most 0 | 0 | | | trim logic, stock OpenROAD flow | met |
@@ -76,7 +76,7 @@ Rows of the project's own (`signoff/vref.toml`), from the same run and netlists:
 | trim_coverage_ff_split (%), stretch, ff with rhigh 1020, rsil 7.98 | at least 0 | | | -1.60 | missed (pending) |
 | headroom (mV), VDD 2.97 V | at least 100 | 153.5 | 120.9 | 123.7 | met |
 | rules_latchup, rules_wide_metal (violations in both drawn cells) | at most 0 | 0, 0 | | | met |
-| model_trim_step (%), from the model over -40 to 125 C and 2.97 to 3.63 V | at most 0.6 | 0.443 | 0.442 | MODELSTEPFH | met |
+| model_trim_step (%), from the model over -40 to 125 C and 2.97 to 3.63 V | at most 0.6 | 0.443 | 0.442 | 0.439 | met |
 
 The `noise` bench also prints the noise that each decision of a search carries (`band_noise_mv`, VREF's noise weighted by the preamplifier's output pole at 1.9 MHz): 0.129 mV rms at tt, 0.117 at slow_cold and 0.143 at fast_hot, beside the 0.7 mV of search_residual. A negative residual means that the search landed within half the local step of VTEST. The offset calibration set the trim between codes 37 and 94 over the mismatch samples (59 to 63 at the corners), against its range of 0 to 127 (`doc/notes/comparator-offset-trim.md`).
 
@@ -89,7 +89,7 @@ The drawn blocks' own configurations, from the same run, end SIGNOFF PASS. The c
 | | | | ladder_monotonic (%), at least 0 | 0.432 | 0.399 | 0.415 | |
 | | | | ladder_step_split (%), rhigh 1700, rsil 6.02, at most 0.6 | 0.535 | 0.485 | 0.581 | |
 
-The verdict of `signoff/vref.toml` in that run is CIVERDICT. The stretch rows output_noise and trim_coverage_ff_split are missed and gate nothing; they stand in `signoff/pending`, the first with its three attempts (`doc/notes/output-noise.md`), the second with the analysis of the review's finding 17. The coverage at the sheet split is stated as a yield from the model instead (`make coverage-yield`, `doc/coverage_yield.md`): none of 10,000 parts at tt raises RANGE, 0.03% at slow_cold and 9.98% at fast_hot, all of those with rhigh low and rsil high, and the trimmed accuracy of the rest is at most 1.78%. The crossings of the specification's ranges (`doc/crossings.md`, `make crossings`) were run before the offset calibration and were not rerun; they met every row there, with trim coverage down to 0.56% (ss with bcs resistors), the search kick up to 0.48 mV (ff, 125 C, wcs resistors) and headroom down to 107.6 mV.
+The verdict of `signoff/vref.toml` in that run is SIGNOFF PASS, with all five planted faults caught. The stretch rows output_noise and trim_coverage_ff_split are missed and gate nothing; they stand in `signoff/pending`, the first with its three attempts (`doc/notes/output-noise.md`), the second with the analysis of the review's finding 17. The coverage at the sheet split is stated as a yield from the model instead (`make coverage-yield`, `doc/coverage_yield.md`): none of 10,000 parts at tt raises RANGE, 0.03% at slow_cold and 9.98% at fast_hot, all of those with rhigh low and rsil high, and the trimmed accuracy of the rest is at most 1.78%. The crossings of the specification's ranges (`doc/crossings.md`, `make crossings`) were run before the offset calibration and were not rerun; they met every row there, with trim coverage down to 0.56% (ss with bcs resistors), the search kick up to 0.48 mV (ff, 125 C, wcs resistors) and headroom down to 107.6 mV.
 
 ## Set-up and use
 
@@ -170,7 +170,7 @@ The tester procedure and its timing are in `doc/datasheet.md`, with the pins, th
 
 ### Model
 
-`model/vref_model.sv` is a real-number model of the reference as the trim logic sees it: VREF = VGS(M8) + R2(tap) / R1 * n VT ln(24), each term with its own temperature law and VGS(M8) and the current with a supply term, the R2 taps as a table, the level shifters, and CMP with the comparator's offset. Its parameters are read from a file that the `model` bench fits to block runs of the extracted core and ladder, the start-up and the comparator at each corner (`benches/model.py`, `benches/model_fit.py`); it is never typed in. The logic bench runs the trim logic against it with the fit at tt (`tests/cases/model_params_tt.txt`, written by `make model-params`), and `make model-record` trims 1,000 model parts.
+`model/vref_model.sv` is a real-number model of the reference as the trim logic sees it: VREF = VGS(M8) + R2(tap) / R1 * n VT ln(24), each term with its own temperature law and VGS(M8) and the current with a supply term, the R2 taps as a table, the level shifters, and CMP with the comparator's offset and its offset trim (the calibration runs as on the chip). Its parameters are read from a file that the `model` bench fits to block runs of the extracted core and ladder, the start-up and the comparator at each corner (`benches/model.py`, `benches/model_fit.py`); it is never typed in. The logic bench runs the trim logic against it with the fit at tt (`tests/cases/model_params_tt.txt`, written by `make model-params`), and `make model-record` trims 1,000 model parts.
 
 ## Benches
 
@@ -199,7 +199,7 @@ Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with 
 | flow | command (`benches/flow.py`): the stock OpenROAD flow on sg13g2_stdcell with `flow/config.mk` and `flow/vref_trim.sdc` (1 MHz, CORNERS = slow fast, 5% derate early and late), then OpenSTA once at each corner with its Liberty alone, the routed netlist and its SPEF | violations, setup and hold slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C), derate_pct | 111 s (on 2 cores outside CI) |
 | reset | command (`benches/reset.py`): the trim logic in Icarus, outputs after reset | unknown_outputs | under 1 s |
 
-The whole `.ci/run` took CITIME of wall time on 8 cores, with 20 mismatch samples each of `search`, `trim` and `codes`: SPECTIME for the rows of `signoff/vref.toml` and FAULTTIME for its five planted faults, then under two minutes for the drawn blocks' configurations. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core. The ladder fault `ladder_growth` (`tests/faults/ladder_growth.patch`, the segments' growth typed as 1.0441 a code instead of 1.00441 in the generator) rebuilds the ladder's netlist, layout and extraction and is caught by model_trim_step, which the model bench prints. The comparator fault `offset_trim_reversed` (`tests/faults/offset_trim_reversed.patch`, every offset trim bit with its two switch gates swapped, so the balance rises with the code and the calibration walks the trim to one end) reruns `search` and is caught by search_residual. The logic fault `logic_trial_tap` (`tests/faults/logic_trial_tap.patch`, trial code c judged at tap 2c instead of 2c - 1) is caught by logic_bench, and `reset_done_unreset` (DONE left out of the reset) by logic_reset.
+The whole `.ci/run` took 49 min 28 s of wall time on 8 cores, with 20 mismatch samples each of `search`, `trim` and `codes`: 35 min for the rows of `signoff/vref.toml` and 12 min for its five planted faults, then under two minutes for the drawn blocks' configurations. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core. The ladder fault `ladder_growth` (`tests/faults/ladder_growth.patch`, the segments' growth typed as 1.0441 a code instead of 1.00441 in the generator) rebuilds the ladder's netlist, layout and extraction and is caught by model_trim_step, which the model bench prints. The comparator fault `offset_trim_reversed` (`tests/faults/offset_trim_reversed.patch`, every offset trim bit with its two switch gates swapped, so the balance rises with the code and the calibration walks the trim to one end) reruns `search` and is caught by search_residual. The logic fault `logic_trial_tap` (`tests/faults/logic_trial_tap.patch`, trial code c judged at tap 2c instead of 2c - 1) is caught by logic_bench, and `reset_done_unreset` (DONE left out of the reset) by logic_reset.
 
 The figures written in the decks' `.control` blocks come from one shared copy of each measurement in `benches/measure/`, which the decks include and `tests/test_deck_measure.py` runs on small decks with known answers (`tests/cases/measure_*.sp`).
 

@@ -30,7 +30,7 @@ READY, CMP and the level-shifter drives (SET, CLR, clock and enable) run between
 
 ## Electrical characteristics
 
-Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.63 V, 125 C, bcs), and over the 20 fixed-seed mismatch samples at tt where a row asks for them. They come from the run of `.ci/run` on a clean clone of commit CICOMMIT that the README's Results name. "Extracted" means the core and the ladder simulated from their extracted layouts (C only, coupling lumped to ground) with the start-up, level shifters and comparator from their schematics.
+Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.63 V, 125 C, bcs), and over the 20 fixed-seed mismatch samples at tt where a row asks for them. They come from the run of `.ci/run` on a clean clone of commit 556cd5d that the README's Results name. "Extracted" means the core and the ladder simulated from their extracted layouts (C only, coupling lumped to ground) with the start-up, level shifters and comparator from their schematics.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt
 | startup_settling (us), from the start of a 10 us ramp | at most 100 | 11.02 | slow_cold | extracted |
 | quiescent_current (uA) | at most 30 | 14.74 | tt | extracted |
 | loop_gain_margin (dB) | at least 6 | 8.43 | slow_cold | extracted |
-| model_agreement (mV) | at most 3 | MODELWORST | MODELWORSTAT | model against extracted |
+| model_agreement (mV) | at most 3 | 0.154 | slow_cold | model against extracted |
 | logic_bench (failures) | at most 0 | 0 | | RTL against the model, Icarus |
 | logic_reset (unknown outputs) | at most 0 | 0 | | RTL, Icarus |
 | flow_violations | at most 0 | 0 | | routed trim logic, stock OpenROAD flow |
@@ -94,7 +94,7 @@ The drawn core and ladder:
 ![Core](img/vref_core.png)
 ![Ladder](img/vref_ladder.png)
 
-The curves were made by `make model-record` and `make datasheet-plots` on the sources of commit 835bd36 (their own `signoff sim` runs at the corners above, without mismatch samples); the figures behind them equal those of the sign-off run.
+The curves were made by `make model-record` and `make datasheet-plots` on the sources of commit 835bd36 (their own `signoff sim` runs at the corners above, without mismatch samples), before the offset calibration and the redrawn ladder, and were not remade since. The search curve therefore shows the search without its calibration, and the histogram the codes of the earlier record; the tables above and `doc/model_record.md` give the present figures.
 
 ## Trim
 
@@ -120,9 +120,9 @@ The search then runs MSB first, four clock cycles a bit: the trial tap is driven
 
 ## Model
 
-`model/vref_model.sv` is a real-number SystemVerilog model of the reference as the trim logic sees it: VREF at each tap index from the equation above, with VGS(M8) quadratic in temperature and linear in supply, n and the R1 units each with their own temperature law, the R2 taps as a table with a temperature law for each tap, and CMP with the comparator's offset. The `model` bench fits its parameters at each corner to block simulations of the extracted core, start-up, ladder and comparator, then compares the model with the whole circuit from -40 to 125 C at 2.97, 3.3 and 3.63 V at the code that the transistors' trim chose and at codes 0, 16 and 31. The largest difference is 0.268 mV at tt, 0.154 mV at slow_cold and 0.097 mV at fast_hot.
+`model/vref_model.sv` is a real-number SystemVerilog model of the reference as the trim logic sees it: VREF at each tap index from the equation above, with VGS(M8) quadratic in temperature and linear in supply, n and the R1 units each with their own temperature law, the R2 taps as a table with a temperature law for each tap, and CMP with the comparator's offset and its offset trim, which the trim logic calibrates as on the chip. The `model` bench fits its parameters at each corner to block simulations of the extracted core, start-up, ladder and comparator, then compares the model with the whole circuit from -40 to 125 C at 2.97, 3.3 and 3.63 V at the code that the transistors' trim chose and at codes 0, 16 and 31. The largest difference is 0.134 mV at tt, 0.154 mV at slow_cold and 0.098 mV at fast_hot.
 
-Over 1,000 model parts with the spread of the mismatch run at tt, every part trims within the span and within 3%: the trimmed accuracy is 1.02% on average and 1.15% at most, and the codes lie between 13 and 20 (`doc/model_record.md`).
+Over 1,000 model parts with the spread of the mismatch run at tt, each calibrated and trimmed by the trim logic, every part trims within the span and within 3%: the trimmed accuracy is 1.02% on average and 1.15% at most, the trim error at 27 C is at most 0.267% (0.465% before the offset calibration), and the codes lie between 13 and 19 (`doc/model_record.md`, `make model-record` on commit 556cd5d, from the model).
 
 ## Departures from the published circuit
 
