@@ -60,15 +60,7 @@ XRhigh rhigh_top floor 0 rhigh w=2u l=0.75u
 .control
 set num_threads=1
 option temp=27
-dc Vinp {offset_low} {offset_high} {offset_step}
-let balance = v(xcomparator.ap) - v(xcomparator.an)
-let i = 0
-while i < length(balance)
-  let b = balance[i]
-  echo "balance$&i = $&b"
-  let i = i + 1
-end
-{trim_sweeps}{sweeps}
+{balance_sweeps}{sweeps}
 .endc
 .end
 """
@@ -102,12 +94,12 @@ TRIM_BITS = 7
 TRIM_MIDDLE = 64
 TRIM_CODES = (32, 96)
 
-TRIM_SWEEP = """{alters}dc Vinp {offset_low} {offset_high} {offset_step}
+BALANCE_SWEEP = """{alters}dc Vinp {offset_low} {offset_high} {offset_step}
 let balance = v(xcomparator.ap) - v(xcomparator.an)
 let i = 0
 while i < length(balance)
   let b = balance[i]
-  echo "trim{code}_balance$&i = $&b"
+  echo "{name}$&i = $&b"
   let i = i + 1
 end
 """
@@ -124,16 +116,19 @@ def trim_sources():
     return "".join(f"Vofs{k} ofs{k} 0 {high[k]}\nVofsb{k} ofsb{k} 0 {low[k]}\n" for k in range(TRIM_BITS))
 
 
-def trim_sweeps(target):
-    text = ""
+def trim_alters(code):
+    high, low = trim_levels(code)
+    return "".join(f"alter Vofs{k} = {high[k]}\nalter Vofsb{k} = {low[k]}\n" for k in range(TRIM_BITS))
+
+
+def balance_sweeps(target):
+    """The balance at the middle code, then at each of TRIM_CODES, and the middle code restored."""
+    span = dict(offset_low=f"{target - OFFSET_SPAN:.4f}", offset_high=f"{target + OFFSET_SPAN:.4f}",
+                offset_step=OFFSET_STEP)
+    text = BALANCE_SWEEP.format(alters="", name="balance", **span)
     for code in TRIM_CODES:
-        high, low = trim_levels(code)
-        alters = "".join(f"alter Vofs{k} = {high[k]}\nalter Vofsb{k} = {low[k]}\n" for k in range(TRIM_BITS))
-        text += TRIM_SWEEP.format(alters=alters, code=code, offset_low=f"{target - OFFSET_SPAN:.4f}",
-                                  offset_high=f"{target + OFFSET_SPAN:.4f}", offset_step=OFFSET_STEP)
-    high, low = trim_levels(TRIM_MIDDLE)
-    text += "".join(f"alter Vofs{k} = {high[k]}\nalter Vofsb{k} = {low[k]}\n" for k in range(TRIM_BITS))
-    return text
+        text += BALANCE_SWEEP.format(alters=trim_alters(code), name=f"trim{code}_balance", **span)
+    return text + trim_alters(TRIM_MIDDLE)
 
 
 def tap_node(tap):
@@ -154,9 +149,7 @@ def blocks_deck(target):
             sweeps += TAP_SWEEP.format(lines=lines)
     return BLOCKS.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                          root=ROOT, unit_current=UNIT_CURRENT, sweeps=sweeps,
-                         trim_sources=trim_sources(), trim_sweeps=trim_sweeps(target),
-                         offset_low=f"{target - OFFSET_SPAN:.4f}", offset_high=f"{target + OFFSET_SPAN:.4f}",
-                         offset_step=OFFSET_STEP)
+                         trim_sources=trim_sources(), balance_sweeps=balance_sweeps(target))
 
 
 def fit_parameters(figures, netlist, target):
