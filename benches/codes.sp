@@ -10,6 +10,7 @@ codes bench: VREF at each of the 32 codes
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
 .include benches/lib/shunt.sp
+.include benches/lib/solver.sp
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd_logic}

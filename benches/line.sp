@@ -5,6 +5,7 @@ line bench: VREF over 2.97 to 3.63 V at codes 0, 16 and 31
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
 .include benches/lib/shunt.sp
+.include benches/lib/solver.sp
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd_logic}

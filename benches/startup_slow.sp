@@ -19,6 +19,7 @@ Xcalhold vddl 0 calset calclr oset0 oset1 oset2 oset3 oset4 oset5 oset6
 + oclr0 oclr1 oclr2 oclr3 oclr4 oclr5 oclr6 bench_cal_hold
 
 .include benches/lib/transient.sp
+.include benches/lib/solver.sp
 .control
 set num_threads=1
 save v(vref)

@@ -259,7 +259,38 @@ class SearchTest(DeckTest):
         # DONE at 40.0005 us; at 44.0005 us VREF 0.8945 V against 0.890 V, bits 10110
         self.assertFigures(simulate("measure_search.sp"), {
             "t_done_us": 40.0005, "vref_v": 0.8945, "error_pct": 0.0045 / 0.890 * 100,
-            "code": 22, "range": 0, "kick_mv": 0.8, "local_step_mv": 3.0, "residual_mv": 3.0})
+            "code": 22, "range": 0, "kick_mv": 0.8, "local_step_mv": 3.0, "residual_mv": 3.0,
+            "code_miss": 0})
+
+    def test_settling_from_done(self):
+        # VREF falls from 0.910 V at 42 us and enters 0.1% of 0.8945 V at 42.094 us
+        run = simulate("measure_search.sp")
+        self.assertFigures(run, {"settle_done_us": 2.094}, absolute=0.012)
+
+    def test_settled_at_done_reads_zero(self):
+        run = simulate("measure_search.sp", [("42u 0.91 42.1u 0.8945", "39u 0.91 39.1u 0.8945")])
+        self.assertFigures(run, {"settle_done_us": 0})
+
+    def test_late_entry_counts(self):
+        # a 2 mV step 3 us after DONE, inside the 4 us window
+        run = simulate("measure_search.sp", [("42u 0.91 42.1u 0.8945", "42u 0.91 42.1u 0.8925 43u 0.8925 43.01u 0.8945")])
+        self.assertFigures(run, {"settle_done_us": 3.01}, absolute=0.012)
+
+    def test_code_miss_either_way(self):
+        below = simulate("measure_search.sp", [("let expected_code = 22", "let expected_code = 21")])
+        self.assertFigures(below, {"code_miss": 1})
+        above = simulate("measure_search.sp", [("let expected_code = 22", "let expected_code = 24")])
+        self.assertFigures(above, {"code_miss": 2})
+
+    def test_residual_read_before_last_edge(self):
+        # VTEST moves by 1 mV after the last decision edge at 36 us
+        run = simulate("measure_search.sp", [("Vtest vtest_source 0 PWL(0 0.890 46u 0.890",
+                                              "Vtest vtest_source 0 PWL(0 0.890 38u 0.890 38.1u 0.891 46u 0.891")])
+        self.assertFigures(run, {"local_step_mv": 3.0, "residual_mv": 3.0})
+
+    def test_short_run_fails(self):
+        run = simulate("measure_search.sp", [("tran 10n 52u 0 10n", "tran 10n 43u 0 10n")])
+        self.assertFailed(run, SEARCH_RESULT[1:] + ["residual_mv", "code_miss"])
 
     def test_calibration_edges_skipped(self):
         # two calibration edges at 12 and 16 us, a 5 mV kick after the first
@@ -326,51 +357,105 @@ class SearchTest(DeckTest):
         self.assertFailed(run, SEARCH_RESULT + ["kick_mv"])
 
 
-RANGE_SOURCE = "Vrange range 0 PWL(0 0 20.5u 0 20.501u 1.2 50.5u 1.2 50.501u 0)"
+class SearchTargetTest(DeckTest):
+    def test_known_answer(self):
+        # half tap 14 at 0.888 V is 2 mV from the target, half tap 15 2.5 mV
+        self.assertFigures(simulate("measure_search_target.sp"), {
+            "half_tap_v": 0.888, "vtest_v": 0.88835, "expected_code": 15, "expected_variable": 15})
+
+    def test_odd_half_tap_goes_below(self):
+        # half tap 15 moved to 0.8905 V, now the nearest; odd, so VTEST 0.35 mV below it
+        run = simulate("measure_search_target.sp", [("V15 tap15h 0 0.8925", "V15 tap15h 0 0.8905")])
+        self.assertFigures(run, {"half_tap_v": 0.8905, "vtest_v": 0.89015, "expected_code": 15})
+
+    def test_nearest_from_either_side(self):
+        # half tap 14 at 0.8884 V (1.6 mV below) against half tap 15 at 0.8918 V (1.8 mV above)
+        below = simulate("measure_search_target.sp", [("V14 tap14h 0 0.888", "V14 tap14h 0 0.8884"),
+                                                      ("V15 tap15h 0 0.8925", "V15 tap15h 0 0.8918")])
+        self.assertFigures(below, {"half_tap_v": 0.8884, "expected_code": 15})
+        # half tap 14 at 0.8882 V (1.8 mV below) against half tap 15 at 0.8916 V (1.6 mV above)
+        above = simulate("measure_search_target.sp", [("V14 tap14h 0 0.888", "V14 tap14h 0 0.8882"),
+                                                      ("V15 tap15h 0 0.8925", "V15 tap15h 0 0.8916")])
+        self.assertFigures(above, {"half_tap_v": 0.8916, "vtest_v": 0.89125, "expected_code": 15})
+
+    def test_falling_taps_fail(self):
+        run = simulate("measure_search_target.sp", [("V20 tap20h 0 0.912", "V20 tap20h 0 0.907")])
+        self.assertFailed(run, ["half_tap_v", "vtest_v", "expected_code"])
+
+    def test_target_outside_the_taps_fails(self):
+        run = simulate("measure_search_target.sp", [(".csparam vref_target = 0.890", ".csparam vref_target = 0.960")])
+        self.assertFailed(run, ["half_tap_v", "vtest_v", "expected_code"])
+
+    def test_missing_half_tap_fails(self):
+        run = simulate("measure_search_target.sp", [("V30 tap30h 0 0.952\n", "")])
+        self.assertFailed(run, ["half_tap_v", "vtest_v", "expected_code"])
+
+    def test_nan_fails(self):
+        run = simulate("measure_search_target.sp", [("op\n", "op\n" + NAN + "let v(xdut.xladder.tap3h) = nan\n")])
+        self.assertFailed(run, ["half_tap_v", "vtest_v", "expected_code"])
+
+
+RANGE_SOURCE = "Vrange range 0 PWL(0 0 20.5u 0 20.501u 1.2 30u 1.2 30.001u 0)"
 
 
 class SearchRangeTest(DeckTest):
     def test_known_answer(self):
-        self.assertFigures(simulate("measure_search_range.sp"), {"range_low": 1, "range_high": 0})
+        self.assertFigures(simulate("measure_search_range.sp"), {"range": 1})
 
-    def test_other_order(self):
-        run = simulate("measure_search_range.sp", [(RANGE_SOURCE, "Vrange range 0 PWL(0 0 50.5u 0 50.501u 1.2)")])
-        self.assertFigures(run, {"range_low": 0, "range_high": 1})
+    def test_low_range_reads_zero(self):
+        run = simulate("measure_search_range.sp", [(RANGE_SOURCE, "Vrange range 0 PWL(0 0 21.5u 0 21.501u 1.2)")])
+        self.assertFigures(run, {"range": 0})
 
-    def test_second_done_missing_fails(self):
-        run = simulate("measure_search_range.sp", [(" 50u 0 50.001u 1.2)", ")")])
-        self.assertFailed(run, ["range_high"])
+    def test_done_missing_fails(self):
+        run = simulate("measure_search_range.sp", [("Vdone done 0 PWL(0 0 20u 0 20.001u 1.2)", "Vdone done 0 0")])
+        self.assertFailed(run, ["range"])
+
+    def test_short_run_fails(self):
+        run = simulate("measure_search_range.sp", [("tran 10n 40u 0 10n", "tran 10n 20.5u 0 10n")])
+        self.assertFailed(run, ["range"])
 
     def test_range_between_rails_fails(self):
-        run = simulate("measure_search_range.sp", [(RANGE_SOURCE, "Vrange range 0 PWL(0 0 20.5u 0 20.501u 0.6 50.5u 0.6 50.501u 0)")])
-        self.assertFailed(run, ["range_low"])
+        run = simulate("measure_search_range.sp", [(RANGE_SOURCE, "Vrange range 0 PWL(0 0 20.5u 0 20.501u 0.6 30u 0.6 30.001u 0)")])
+        self.assertFailed(run, ["range"])
 
     def test_nan_fails(self):
-        run = simulate("measure_search_range.sp", [after("tran 10n 60u 0 10n", NAN + "let range[100] = nan\n")])
-        self.assertFailed(run, ["range_low", "range_high"])
+        run = simulate("measure_search_range.sp", [after("tran 10n 40u 0 10n", NAN + "let range[100] = nan\n")])
+        self.assertFailed(run, ["range"])
 
 
-BROWNOUT_FIGURES = ["loaded_error_pct", "core_restarted", "error_pct", "deep_restarted", "deep_error_pct",
-                    "ready_fell", "deep_ready_fell"]
+BROWNOUT_FIGURES = ["loaded_error_pct", "settle_valid_us", "restarted", "error_pct", "ready_fell"]
 
 
 class BrownoutTest(DeckTest):
     def test_known_answer(self):
+        # VREF falls 10 mV in 3 us from 10 us and enters 0.85 V +- 0.85 mV at 12.745 us
         self.assertFigures(simulate("measure_brownout.sp"), {
             "vref_loaded_v": 0.85, "vref_tap5_v": 0.8505,
             "loaded_error_pct": 0.0005 / 0.8505 * 100, "error_pct": 0.001 / 0.85 * 100,
-            "deep_error_pct": 0.0007 / 0.85 * 100, "core_restarted": 1, "deep_restarted": 0,
-            "ready_fell": 0, "deep_ready_fell": 1})
+            "restarted": 1, "ready_fell": 0})
+        self.assertFigures(simulate("measure_brownout.sp"), {"settle_valid_us": 2.745}, absolute=0.06)
+
+    def test_settled_before_valid_reads_zero(self):
+        run = simulate("measure_brownout.sp", [("Vvalid valid 0 PWL(0 0 10u 0 10.001u 1.2)",
+                                                "Vvalid valid 0 PWL(0 0 14u 0 14.001u 1.2)")])
+        self.assertFigures(run, {"settle_valid_us": 0})
 
     def test_flags_the_other_way(self):
-        run = simulate("measure_brownout.sp", [
-            ("61u 1.5 62u 1.5", "61u 0.8 62u 0.8"), ("191u 0.8 192u 0.8", "191u 1.5 192u 1.5"),
-            ("61u 1.0 62u 1.0", "61u 0.2 62u 0.2"), ("191u 0.2 192u 0.2", "191u 1.0 192u 1.0")])
-        self.assertFigures(run, {"core_restarted": 0, "deep_restarted": 1, "ready_fell": 1,
-                                 "deep_ready_fell": 0})
+        run = simulate("measure_brownout.sp", [("31u 1.5 32u 1.5", "31u 0.8 32u 0.8"),
+                                               ("31u 1.0 32u 1.0", "31u 0.2 32u 0.2")])
+        self.assertFigures(run, {"restarted": 0, "ready_fell": 1})
+
+    def test_recovery_read_at_the_end(self):
+        # VREF 0.3 mV below its loaded value at 82 us
+        run = simulate("measure_brownout.sp", [("60u 0.85 65u 0.851", "60u 0.85 81u 0.85 81.5u 0.8497")])
+        self.assertFigures(run, {"error_pct": 0.0003 / 0.85 * 100})
+
+    def test_valid_never_rises_fails(self):
+        run = simulate("measure_brownout.sp", [("Vvalid valid 0 PWL(0 0 10u 0 10.001u 1.2)", "Vvalid valid 0 0")])
+        self.assertFailed(run, ["settle_valid_us"])
 
     def test_short_run_fails(self):
-        run = simulate("measure_brownout.sp", [("tran 50n 330u 0 50n", "tran 50n 300u 0 50n")])
+        run = simulate("measure_brownout.sp", [("tran 50n 82u 0 50n", "tran 50n 70u 0 50n")])
         self.assertFailed(run, BROWNOUT_FIGURES)
 
     def test_missing_tap_fails(self):
@@ -378,7 +463,7 @@ class BrownoutTest(DeckTest):
         self.assertFailed(run, BROWNOUT_FIGURES)
 
     def test_nan_fails(self):
-        run = simulate("measure_brownout.sp", [after("tran 50n 330u 0 50n", NAN + "let vref[2000] = nan\n")])
+        run = simulate("measure_brownout.sp", [after("tran 50n 82u 0 50n", NAN + "let vref[1000] = nan\n")])
         self.assertFailed(run, BROWNOUT_FIGURES)
 
 

@@ -15,8 +15,14 @@ let bits_valid = (vecmin(abs(v(code4)) lt 1e30) eq 1) and (vecmin(abs(v(code3)) 
 if search_valid and flags_valid and bits_valid
 
   * RESULT, 4 us after DONE
+  * meas reads past the end of a short run without complaint, so the run
+  * must reach that instant.
   meas tran t_done when v(done)=$&vl rise=1
   let t_meas = t_done + 4u
+  if time[length(time) - 1] lt t_meas
+    unlet t_done t_meas
+    echo "search: the run ends less than 4 us after DONE, no figures"
+  end
   meas tran vref_final find v(vref) at=$&t_meas
   meas tran vtest_final find v(vtest_source) at=$&t_meas
   let error = abs(vref_final - vtest_final) / vtest_final * 100
@@ -43,6 +49,16 @@ if search_valid and flags_valid and bits_valid
     let range_flag = rng gt vl
   else
     echo "search: a code bit or RANGE is not at a logic level after DONE, no code"
+  end
+
+  * SETTLING FROM DONE
+  * EN's fall after DONE kicks PG, and every tap follows for microseconds:
+  * the time from DONE until VREF last leaves 0.1% of its value 4 us after
+  * DONE, zero when it never does.
+  let outside = (time ge t_done) and (time le t_meas) and (abs(v(vref) - vref_final) gt (0.001 * vref_final))
+  let settle_done_us = (vecmax(time * outside) - t_done) * 1e6
+  if settle_done_us lt 0
+    let settle_done_us = 0
   end
 
   * KICK AT EACH DECISION
@@ -89,6 +105,7 @@ else
 end
 
 echo "t_done_us = $&t_done_us"
+echo "settle_done_us = $&settle_done_us"
 echo "vref_v = $&vref_final"
 echo "error_pct = $&error"
 echo "code = $&result_code"

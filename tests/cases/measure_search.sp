@@ -78,6 +78,7 @@ set num_threads=1
 save v(vref) v(vtest_source) v(xdut.clk) v(done) v(range) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xladder.tap0) v(xdut.xladder.tap1) v(xdut.xladder.tap2) v(xdut.xladder.tap3) v(xdut.xladder.tap4) v(xdut.xladder.tap5) v(xdut.xladder.tap6) v(xdut.xladder.tap7) v(xdut.xladder.tap8) v(xdut.xladder.tap9) v(xdut.xladder.tap10) v(xdut.xladder.tap11) v(xdut.xladder.tap12) v(xdut.xladder.tap13) v(xdut.xladder.tap14) v(xdut.xladder.tap15) v(xdut.xladder.tap16) v(xdut.xladder.tap17) v(xdut.xladder.tap18) v(xdut.xladder.tap19) v(xdut.xladder.tap20) v(xdut.xladder.tap21) v(xdut.xladder.tap22) v(xdut.xladder.tap23) v(xdut.xladder.tap24) v(xdut.xladder.tap25) v(xdut.xladder.tap26) v(xdut.xladder.tap27) v(xdut.xladder.tap28) v(xdut.xladder.tap29) v(xdut.xladder.tap30) v(xdut.xladder.tap31)
 tran 10n 52u 0 10n
 let calibration_edges = 0
+let expected_code = 22
 .include benches/measure/search.sp
 .include benches/measure/search_residual.sp
 .endc
