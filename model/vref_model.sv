@@ -47,7 +47,7 @@ module vref_model (
   real r1_rsil_units, r1_rhigh_units;
   real tap_ohm[TAPS];             // tap to LBOT, at t0_c
   real tap_t1[TAPS], tap_t2[TAPS];
-  real cmp_offset_v;              // VTEST - VREF at which the comparator balances, trim code 64
+  real cmp_offset_v;              // VTEST - VREF at which the comparator balances, trim code 64, CAL low
   real cmp_trim_lsb_v;            // fall of that balance point per trim code
   int  loaded;
 
@@ -186,10 +186,19 @@ module vref_model (
   // Decides on the rising clock while enabled; the SR latch holds CMP. CAL
   // ties the VTEST side of the preamplifier to the tap. A higher trim code
   // lowers the balance point.
+  //
+  // The fixed trim unit feeds SP only while CAL is high, which raises the
+  // balance point by half a trim step during the calibration. The residual
+  // after it is then centred on zero instead of lying a whole step to one
+  // side. The model bench fits both parameters with CAL low.
+  function automatic real balance_v(input logic [6:0] trim_code, input logic calibrating);
+    return cmp_offset_v - (trim_code - 64.0) * cmp_trim_lsb_v + (calibrating ? cmp_trim_lsb_v / 2.0 : 0.0);
+  endfunction
+
   initial cmp = 1'b0;
 
   always @(posedge clock) begin
-    if (enable) cmp <= ((cal ? vref : vtest) - vref > cmp_offset_v - (ofs - 64.0) * cmp_trim_lsb_v);
+    if (enable) cmp <= ((cal ? vref : vtest) - vref > balance_v(ofs, cal));
   end
 
 endmodule

@@ -51,9 +51,11 @@ module vref_trim (
   logic       request;     // rising edge of the synchronised TRIM
   logic       searching;
   logic [4:0] last;
+  logic       offset_end;  // calibration ended at trim code 0 or 127
 
-  assign searching = (state != IDLE);
-  assign request   = trim_sync && !trim_q;
+  assign searching  = (state != IDLE);
+  assign request    = trim_sync && !trim_q;
+  assign offset_end = (offset == 7'd0) || (offset == 7'd127);
 
   // INPUT SYNCHRONISERS
   // CODE_IN must be steady while LOAD is high. It goes through the same two
@@ -104,6 +106,10 @@ module vref_trim (
   // whole cycle while the trim settles. The search then starts at phase 1,
   // because its first trial tap is already driven and CAL is released with
   // the final code.
+  //
+  // A calibration that ends at trim code 0 or 127 may have left the
+  // comparator's offset beyond the trim's range, so DONE then comes with
+  // RANGE high and the part is rejected.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= IDLE;
@@ -181,6 +187,7 @@ module vref_trim (
                   code      <= last;
                   have_code <= 1'b1;
                   done      <= 1'b1;
+                  range     <= offset_end;
                 end
               end else begin
                 state     <= IDLE;
@@ -188,7 +195,7 @@ module vref_trim (
                 code      <= result;
                 have_code <= 1'b1;
                 done      <= 1'b1;
-                range     <= (result == 5'd0) ? !cmp : (result == 5'd31) ? cmp : 1'b0;
+                range     <= offset_end || ((result == 5'd0) ? !cmp : (result == 5'd31) ? cmp : 1'b0);
               end
             end
           end
@@ -231,6 +238,9 @@ module vref_trim (
 
   // LEVEL SHIFTER DRIVES
   // Registered, so SET and CLR of one shifter are never high together.
+  // While idle, EN and the latch clock are cleared whether or not a code is
+  // held, because a reset within a search leaves the shifters with EN high.
+  // Without a code the tap is left undriven and the shifters keep theirs.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       set     <= 6'd0;
@@ -253,9 +263,9 @@ module vref_trim (
         clr <= 6'd0;
       end
       en_set  <= ready_sync && searching;
-      en_clr  <= ready_sync && !searching && have_code;
+      en_clr  <= ready_sync && !searching;
       clk_set <= ready_sync && searching && (phase == 2'd2);
-      clk_clr <= ready_sync && searching && (phase != 2'd2) || (ready_sync && !searching && have_code);
+      clk_clr <= ready_sync && !(searching && (phase == 2'd2));
       cal_set <= ready_sync && calibrating;
       cal_clr <= ready_sync && !calibrating;
       ofs_set <= ready_sync ? ofs_code : 7'd0;

@@ -13,6 +13,9 @@ module logic_tb;
   localparam int  CAL_BITS  = 7;        // calibration compares ahead of the search
   localparam int  DROP      = 5;        // cycles of a core restart (por high)
   localparam real BEYOND_V  = 2.0e-3;   // offset past either end of the trim's range
+  localparam real FAR_V     = 30.0e-3;  // offset far past either end
+  localparam int  SETTLE    = 4;        // cycles from a reset's release to EN, clock and CAL low
+  localparam real RESIDUAL  = 0.4;      // offset null's distance from code 64, trim steps
 
   // DEVICE AND MODEL
   logic       clk = 1'b0;
@@ -226,9 +229,11 @@ module logic_tb;
     end
   endtask
 
+  // A trim code of 0 or 127 raises RANGE as well.
   task automatic expected_trim(input real level, output int found, output logic outside, output int trim_code);
     expected_offset(trim_code);
     expected_search(level, trim_code, found, outside);
+    outside |= trim_code == 0 || trim_code == 127;
   endtask
 
   // SEQUENCES
@@ -535,18 +540,28 @@ module logic_tb;
     ticks(4);
   endtask
 
-  // Reset must also bring the trim code back to 64 and CAL low, so the
-  // search before it runs with an offset that calibrates away from 64.
-  task automatic reset_during_search();
-    logic pass, at_reset, idle, preset;
-    int   later, trim_code;
+  // RESET WITHIN A SEARCH
+  // The reset leaves the shifters with EN high, the trial tap and perhaps
+  // CAL and the latch clock high. Once READY is synchronised again the
+  // logic must clear EN, the clock and CAL, and leave the tap as it is,
+  // because no code is held. Reset also brings the trim code back to 64,
+  // so the offset is set to calibrate away from 64. The compare count picks
+  // the moment: below CAL_BITS within the calibration, right after a
+  // compare (clock high), otherwise a cycle later (clock low).
+  task automatic reset_during(input string name, input int after);
+    logic pass, at_reset, idle, preset, enabled, calibrating, clocked, cleared;
+    int   later, trim_code, held_tap, settled;
     set_offset(file_offset_v + 20.0 * lsb_v);
     vtest = tap_v[42];
     compares = 0;
     pulse_trim();
-    await_compares(CAL_BITS + 2);
-    tick();
+    await_compares(after);
+    if (after >= CAL_BITS) tick();
     trim_code = model.ofs;
+    held_tap = model.tap;
+    enabled = model.enable;
+    calibrating = model.cal;
+    clocked = model.clock;
     rst_n = 1'b0;
     #1;
     at_reset = set == 6'd0 && clr == 6'd0 && !clk_set && !clk_clr && !en_set && !en_clr
@@ -554,35 +569,42 @@ module logic_tb;
                && code == 5'd16 && offset == 7'd64 && !done && !range && !valid;
     ticks(3);
     rst_n = 1'b1;
+
     later = clock_edges;
+    settled = -1;
+    cleared = 1'b1;
     idle = 1'b1;
-    for (int i = 0; i < 40; i++) begin
+    for (int i = 1; i <= 40; i++) begin
       tick();
-      idle &= set == 6'd0 && clr == 6'd0 && !clk_set && !en_set && !en_clr && !cal_set
+      if (settled < 0 && !model.enable && !model.clock && !model.cal) settled = i;
+      if (settled >= 0) cleared &= !model.enable && !model.clock && !model.cal;
+      idle &= set == 6'd0 && clr == 6'd0 && model.tap == held_tap && !clk_set && !en_set && !cal_set
               && code == 5'd16 && offset == 7'd64 && !done && !valid;
     end
     later = clock_edges - later;
-    preset = model.ofs == 7'd64 && !model.cal;
-    pass = at_reset && idle && later == 0 && preset && trim_code != 64;
-    report("reset_during_search", pass, $sformatf(
-      "outputs %0s at reset; logic %0s with %0d comparator clocks in the 40 cycles after it; trim code %0d before the reset, %0d and CAL %0d after it",
-      at_reset ? "at their reset values" : "not reset", idle ? "idle" : "active", later, trim_code, model.ofs, model.cal));
+    preset = model.ofs == 7'd64;
+    pass = at_reset && enabled && calibrating == (after < CAL_BITS) && settled > 0 && settled <= SETTLE
+           && cleared && idle && later == 0 && preset && trim_code != 64;
+    report(name, pass, $sformatf(
+      "EN %0d CAL %0d clock %0d tap %0d trim code %0d at reset, outputs %0s; EN, clock and CAL low %0d cycles after the release (at most %0d)%0s, tap %0d and logic %0s with %0d comparator clocks in 40 cycles, trim code %0d",
+      enabled, calibrating, clocked, held_tap, trim_code, at_reset ? "at their reset values" : "not reset",
+      settled, SETTLE, cleared ? "" : " but not held", model.tap, idle ? "idle" : "active", later, model.ofs));
     set_offset(file_offset_v);
   endtask
 
   // CALIBRATION CASES
-  // An offset inside the trim's range calibrates to within a code of its
-  // null, and the search then returns the nearest code as if there were no
-  // offset. Beyond the range the trim code saturates and the residual
-  // offset moves the search as the model says.
+  // An offset whose null lies within half a step of trim codes 1 to 126
+  // calibrates to within half a code of it, and the search then returns
+  // the nearest code as if there were no offset. Otherwise the trim code
+  // ends at 0 or 127 and RANGE rejects the part, whatever the search found.
   task automatic offset_case(input string name, input real offset_v, input real level);
     int   expect_code, expect_offset, nearest, saturated, cycles, held_tap;
     logic expect_range, covered, pass, held_valid;
     real  null_code;
     set_offset(offset_v);
     null_code = 64.0 + offset_v / lsb_v;
-    covered = null_code >= 0.0 && null_code <= 127.0;
-    saturated = null_code < 0.0 ? 0 : 127;
+    covered = null_code >= 0.5 && null_code < 126.5;
+    saturated = null_code < 64.0 ? 0 : 127;
     expected_trim(level, expect_code, expect_range, expect_offset);
     nearest = nearest_code(level);
 
@@ -590,9 +612,9 @@ module logic_tb;
     pass = cycles > 0 && code == 5'(expect_code) && range == expect_range && offset == 7'(expect_offset)
            && held_tap == 2 * expect_code && held_valid;
     if (covered)
-      pass = pass && magnitude(offset - null_code) <= 1.0 && code == 5'(nearest) && !range;
+      pass = pass && magnitude(offset - null_code) <= 0.5 && code == 5'(nearest) && !range;
     else
-      pass = pass && offset == 7'(saturated);
+      pass = pass && offset == 7'(saturated) && range;
     report(name, pass, $sformatf(
       "offset %.3f mV (null at code %.2f): trim code %0d, code %0d range %0d after %0d cycles, tap %0d valid %0d; model code %0d range %0d trim code %0d, nearest code %0d",
       offset_v * 1e3, null_code, offset, code, range, cycles, held_tap, held_valid,
@@ -602,12 +624,32 @@ module logic_tb;
   endtask
 
   task automatic offsets();
-    offset_case("offset_end_low_a", (0.3 - 64.0) * lsb_v, tap_v[19] + MARGIN_V);
-    offset_case("offset_end_low_b", (0.3 - 64.0) * lsb_v, tap_v[45] - MARGIN_V);
-    offset_case("offset_end_high_a", (126.7 - 64.0) * lsb_v, tap_v[19] + MARGIN_V);
-    offset_case("offset_end_high_b", (126.7 - 64.0) * lsb_v, tap_v[45] - MARGIN_V);
+    offset_case("offset_end_low_a", (0.7 - 64.0) * lsb_v, tap_v[19] + MARGIN_V);
+    offset_case("offset_end_low_b", (0.7 - 64.0) * lsb_v, tap_v[45] - MARGIN_V);
+    offset_case("offset_end_high_a", (126.3 - 64.0) * lsb_v, tap_v[19] + MARGIN_V);
+    offset_case("offset_end_high_b", (126.3 - 64.0) * lsb_v, tap_v[45] - MARGIN_V);
+    offset_case("offset_limit_low", (0.3 - 64.0) * lsb_v, tap_v[19] + MARGIN_V);
+    offset_case("offset_limit_high", (126.7 - 64.0) * lsb_v, tap_v[45] - MARGIN_V);
     offset_case("offset_beyond_low", -64.0 * lsb_v - BEYOND_V, 0.5 * (tap_v[38] + tap_v[39]));
     offset_case("offset_beyond_high", 63.0 * lsb_v + BEYOND_V, 0.5 * (tap_v[39] + tap_v[40]));
+    offset_case("offset_far_low", -FAR_V, tap_v[32]);
+    offset_case("offset_far_high", FAR_V, tap_v[32]);
+  endtask
+
+  // CENTRED RESIDUAL
+  // After the calibration at most half a trim step of offset is left, of
+  // either sign. VTEST half a step beyond the middle of two code taps (and
+  // beyond the half tap, where that lies further out) must then return the
+  // nearer code. Nulls 0.4 step either side of code 64 leave residuals of
+  // 0.4 step each way; an uncentred calibration would leave 0.6 step in one.
+  task automatic centred_boundary(input int lower);
+    real middle, reach;
+    middle = 0.5 * (tap_v[2 * lower] + tap_v[2 * lower + 2]);
+    reach = magnitude(tap_v[2 * lower + 1] - middle) + 0.5 * lsb_v;
+    offset_case($sformatf("centred_%02d_%02d_low_null_above", lower, lower + 1), RESIDUAL * lsb_v, middle - reach);
+    offset_case($sformatf("centred_%02d_%02d_high_null_above", lower, lower + 1), RESIDUAL * lsb_v, middle + reach);
+    offset_case($sformatf("centred_%02d_%02d_low_null_below", lower, lower + 1), -RESIDUAL * lsb_v, middle - reach);
+    offset_case($sformatf("centred_%02d_%02d_high_null_below", lower, lower + 1), -RESIDUAL * lsb_v, middle + reach);
   endtask
 
   // A load strobe within the calibration is ignored like one within the
@@ -671,9 +713,13 @@ module logic_tb;
     ready_drop("ready_drop_edge", CAL_BITS + 5, tap_v[0] + MARGIN_V, file_offset_v);
 
     load_during_search();
-    reset_during_search();
+    reset_during("reset_during_calibration", 3);
+    reset_during("reset_during_search", CAL_BITS + 2);
 
     offsets();
+    centred_boundary(0);
+    centred_boundary(15);
+    centred_boundary(30);
     for (int after = 0; after < CAL_BITS; after++)
       ready_drop($sformatf("ready_drop_calibration_bit%0d", 6 - after), after, tap_v[42] - MARGIN_V,
                  file_offset_v + (after - 3.4) * 7.0 * lsb_v);
