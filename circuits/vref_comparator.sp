@@ -28,10 +28,8 @@ XRS2 TAIL SN VSS rhigh w=2u l=4.6u b=0   ; 3.2 kOhm, the trim's current into SP 
 
 * OFFSET TRIM
 * 128 units of one branch current over 128, mirrored from PG on the enabled
-* supply. Bit k steers 2^k units into SN when OFSk is high, else into SP, and
-* one fixed unit always feeds SP, so code 64 adds no offset. The balance
-* moves by (I(SP) - I(SN)) Rs, one code by I Rs / 64.
-XMOF SP PG TS VDD sg13_hv_pmos w=0.6u l=12u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u   ; unit, W/L of the core mirror device over 128
+* supply. Bit k steers 2^k units into SN when OFSk is high, else into SP.
+* The balance moves by (I(SP) - I(SN)) Rs, one code by I Rs / 64.
 XMO0 XO0 PG TS VDD sg13_hv_pmos w=0.6u l=12u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u   ; one unit
 XMO1 XO1 PG TS VDD sg13_hv_pmos w=1.2u l=12u ng=2 as=0.41p ad=0.41p ps=3.08u pd=3.08u   ; two unit fingers
 XMO2 XO2 PG TS VDD sg13_hv_pmos w=2.4u l=12u ng=4 as=0.82p ad=0.82p ps=5.48u pd=5.48u   ; four unit fingers
@@ -53,6 +51,16 @@ XMP5 SP OFS5 XO5 VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMN5 SN OFSB5 XO5 VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum
 XMP6 SP OFS6 XO6 VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum
 XMN6 SN OFSB6 XO6 VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum
+
+* CENTRING UNIT
+* One more unit feeds SP while CAL is high, so code 64 adds no offset during
+* the calibration. The calibration ends with the threshold between zero and
+* one step above it, on the side of the lower code. When CAL falls the unit
+* is dumped to VSS, not into SN, which lowers the threshold by Iu Rs, half a
+* step, and centres the residual on zero.
+XMOF XOF PG TS VDD sg13_hv_pmos w=0.6u l=12u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u   ; unit, W/L of the core mirror device over 128
+XMFP SP CALB XOF VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, as the bit switches
+XMFD VSS CAL XOF VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds XOF near one VSG above VSS
 
 * The cascode gates sit at VSS and their wells at their sources. This holds DP and DN
 * near 1 V, below the 0.85 V input plus the pair threshold, while the outputs stay below 0.75 V.

@@ -1,5 +1,9 @@
-comparator offset trim: balance at every code, calibration switch and idle current
+comparator offset trim bench: threshold at every trim code, calibration switch and idle current
 
+.include circuits/vref_core.sp
+.include circuits/vref_startup.sp
+.include circuits/vref_ladder.sp
+.include circuits/vref_comparator.sp
 .include benches/lib/target.sp
 
 * SUPPLIES
@@ -19,17 +23,16 @@ Xstartup vdd vddl 0 pg ng por ready vref_startup
 Xladder ltop lbot vtap_core 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0 vref_ladder
 Cw_pg pg 0 15f
 
-* VTAP BEHIND THE LADDER
+* VTAP BEHIND THE TAP TREE
 Vtap tapsource 0 {vref_target}
 Rtap tapsource inn 150k
 Xctap inn 0 cap_cmim w=25.8u l=25.8u
 
 * TESTER VOLTAGE THROUGH THE PAD
 * In the DC sweep Bservo moves VTEST until the preamplifier outputs balance,
-* so V(pad) - V(inn) is the threshold. VTEST is VTAP's source plus Vstep plus
-* the servo term, which Vloop (1 or 0) switches on or off.
-* The servo is limited to 100 mV with tanh. A plain gain of 1000 let Newton
-* jump to false balances (GP below ground) from code 72 up.
+* so V(pad) - V(inn) is the threshold. Vloop switches the servo on (1) or
+* off (0). The servo is limited to 100 mV with tanh, because a plain gain of
+* 1000 let Newton jump to false balances with GP below ground.
 Vstep stepnode tapsource dc 0
 Vloop loop 0 dc 1
 Bservo servo stepnode V=v(loop)*0.1*tanh(1000*(v(xdut.ap)-v(xdut.an))/0.1)
@@ -40,18 +43,15 @@ Xesdn vdd pad 0 diodevss_2kv
 
 * TRIM CODE
 * OFS and OFSB decoded from the code in volts on CODE, each through the
-* output resistance of a level shifter. Between integer codes every bit
-* moves linearly from one code's level to the next one's, so the DC sweep
-* follows a continuous path through the MSB transition, where 64 units
-* change sides at once.
+* output resistance of a level shifter.
 Vcode code 0 dc 64
-Bo0 o0 0 V={vdd}*((floor(floor(v(code))/1)-2*floor(floor(v(code))/2))+((floor((floor(v(code))+1)/1)-2*floor((floor(v(code))+1)/2))-(floor(floor(v(code))/1)-2*floor(floor(v(code))/2)))*(v(code)-floor(v(code))))
-Bo1 o1 0 V={vdd}*((floor(floor(v(code))/2)-2*floor(floor(v(code))/4))+((floor((floor(v(code))+1)/2)-2*floor((floor(v(code))+1)/4))-(floor(floor(v(code))/2)-2*floor(floor(v(code))/4)))*(v(code)-floor(v(code))))
-Bo2 o2 0 V={vdd}*((floor(floor(v(code))/4)-2*floor(floor(v(code))/8))+((floor((floor(v(code))+1)/4)-2*floor((floor(v(code))+1)/8))-(floor(floor(v(code))/4)-2*floor(floor(v(code))/8)))*(v(code)-floor(v(code))))
-Bo3 o3 0 V={vdd}*((floor(floor(v(code))/8)-2*floor(floor(v(code))/16))+((floor((floor(v(code))+1)/8)-2*floor((floor(v(code))+1)/16))-(floor(floor(v(code))/8)-2*floor(floor(v(code))/16)))*(v(code)-floor(v(code))))
-Bo4 o4 0 V={vdd}*((floor(floor(v(code))/16)-2*floor(floor(v(code))/32))+((floor((floor(v(code))+1)/16)-2*floor((floor(v(code))+1)/32))-(floor(floor(v(code))/16)-2*floor(floor(v(code))/32)))*(v(code)-floor(v(code))))
-Bo5 o5 0 V={vdd}*((floor(floor(v(code))/32)-2*floor(floor(v(code))/64))+((floor((floor(v(code))+1)/32)-2*floor((floor(v(code))+1)/64))-(floor(floor(v(code))/32)-2*floor(floor(v(code))/64)))*(v(code)-floor(v(code))))
-Bo6 o6 0 V={vdd}*((floor(floor(v(code))/64)-2*floor(floor(v(code))/128))+((floor((floor(v(code))+1)/64)-2*floor((floor(v(code))+1)/128))-(floor(floor(v(code))/64)-2*floor(floor(v(code))/128)))*(v(code)-floor(v(code))))
+Bo0 o0 0 V={vdd}*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))
+Bo1 o1 0 V={vdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
+Bo2 o2 0 V={vdd}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
+Bo3 o3 0 V={vdd}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
+Bo4 o4 0 V={vdd}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
+Bo5 o5 0 V={vdd}*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
+Bo6 o6 0 V={vdd}*(floor((v(code)+0.5)/64)-2*floor((v(code)+0.5)/128))
 Bob0 ob0 0 V={vdd}-v(o0)
 Bob1 ob1 0 V={vdd}-v(o1)
 Bob2 ob2 0 V={vdd}-v(o2)
@@ -96,57 +96,17 @@ Xload load out vddl 0 sg13g2_buf_1
 .include benches/lib/shunt.sp
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 .options method=gear reltol=1e-4 chgtol=1e-16
+.options klu
 
 .control
 set num_threads=1
 
-* BALANCE AT EVERY CODE
-dc Vcode 0 127 0.25
-let threshold = 1000*(v(pad) - v(inn))
-let step_max = 0
-let step_min = 1e3
-let k = 0
-while k < 128
-  let t = threshold[4*k]
-  echo "th$&k = $&t"
-  if k < 127
-    let step = threshold[4*k] - threshold[4*k+4]
-    if abs(step) > step_max
-      let step_max = abs(step)
-    end
-    if step < step_min
-      let step_min = step
-    end
-  end
-  let k = k + 1
-end
-let range_low = threshold[0] - threshold[256]
-let range_high = threshold[256] - threshold[508]
-let pg = v(pg)[256]
-echo "range_low = $&range_low"
-echo "range_high = $&range_high"
-echo "step_max = $&step_max"
-echo "step_min = $&step_min"
-echo "pg = $&pg"
-
-* HEADROOM AT THE END CODES
-let sp = v(xdut.sp)
-let dp = v(xdut.dp)
-let ap = v(xdut.ap)
-let tail = v(xdut.tail)
-let k = 0
-while k < 128
-  let n = 4*k
-  let a = sp[n]
-  let b = dp[n]
-  let c = ap[n]
-  let d = tail[n]
-  echo "sp$&k = $&a"
-  echo "dp$&k = $&b"
-  echo "ap$&k = $&c"
-  echo "tail$&k = $&d"
-  let k = k + 127
-end
+* THRESHOLD AT EVERY CODE
+* Whole codes only. Quarter codes, with the switch gates part way, fell into
+* gmin stepping at every point and took minutes; each whole code starts from
+* the last and converges directly.
+dc Vcode 0 127 1
+.include benches/measure/offset_trim.sp
 
 * PREAMPLIFIER GAIN AT CODE 64
 alter Vloop dc=0
@@ -164,11 +124,11 @@ alter Vcalb dc=0
 alter Vstep dc=-0.5
 op
 let cal_low = -1000*(v(xdut.ap) - v(xdut.an))/$gain
-echo "cal_low = $&cal_low"
+echo "cal_low_mv = $&cal_low"
 alter Vstep dc=0.5
 op
 let cal_high = -1000*(v(xdut.ap) - v(xdut.an))/$gain
-echo "cal_high = $&cal_high"
+echo "cal_high_mv = $&cal_high"
 
 * IDLE CURRENT
 * An operating point leaves the SR latch metastable with its crowbar current,
