@@ -102,9 +102,9 @@ Xload load out vddl 0 sg13g2_buf_1
 set num_threads=1
 
 * THRESHOLD AT EVERY CODE
-* Whole codes only. Quarter codes, with the switch gates part way, fell into
-* gmin stepping at every point and took minutes; each whole code starts from
-* the last and converges directly.
+* Whole codes only. Quarter codes, with the switch gates part way, often
+* fell into gmin stepping and took minutes, while each whole code starts
+* from the last and converges directly.
 dc Vcode 0 127 1
 .include benches/measure/offset_trim.sp
 
