@@ -17,7 +17,7 @@ brownout_deep bench: a loaded code returns after VDD drops to 0.3 V with VDDL up
 .control
 set num_threads=1
 save v(vref) v(xdut.por) v(ready) v(valid) v(xdut.xladder.tap5)
-tran 20n 82u 0 50n
+tran 20n 83u 0 50n
 .include benches/measure/brownout.sp
 .endc
 .end

@@ -455,7 +455,7 @@ class BrownoutTest(DeckTest):
         self.assertFailed(run, ["settle_valid_us"])
 
     def test_short_run_fails(self):
-        run = simulate("measure_brownout.sp", [("tran 50n 82u 0 50n", "tran 50n 70u 0 50n")])
+        run = simulate("measure_brownout.sp", [("tran 50n 83u 0 50n", "tran 50n 82u 0 50n")])
         self.assertFailed(run, BROWNOUT_FIGURES)
 
     def test_missing_tap_fails(self):
@@ -463,7 +463,7 @@ class BrownoutTest(DeckTest):
         self.assertFailed(run, BROWNOUT_FIGURES)
 
     def test_nan_fails(self):
-        run = simulate("measure_brownout.sp", [after("tran 50n 82u 0 50n", NAN + "let vref[1000] = nan\n")])
+        run = simulate("measure_brownout.sp", [after("tran 50n 83u 0 50n", NAN + "let vref[1000] = nan\n")])
         self.assertFailed(run, BROWNOUT_FIGURES)
 
 

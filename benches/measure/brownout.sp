@@ -1,14 +1,14 @@
 let vl = vdd_logic / 2
 
 * INPUT CHECK
-* The deck leaves a transient to 82 us with v(vref), v(xdut.por), v(ready),
+* The deck leaves a transient past 82 us with v(vref), v(xdut.por), v(ready),
 * v(valid) and v(xdut.xladder.tap5): the field load by 19 us, a dip of VDD
 * from 20 to 42 us, and 40 us of recovery. meas reads a window past the
 * end of a short run without complaint and passes over a NaN, so the run
-* must reach 82 us and every input must be finite. A failed check leaves
+* must pass 82 us and every input must be finite. A failed check leaves
 * the figures unset, and their echo then fails.
 let brownout_valid = 0
-let brownout_valid = (time[length(time) - 1] ge 81.999u) and (vecmin(abs(v(vref)) lt 1e30) eq 1) and (vecmin(abs(v(xdut.por)) lt 1e30) eq 1) and (vecmin(abs(v(ready)) lt 1e30) eq 1) and (vecmin(abs(v(valid)) lt 1e30) eq 1) and (vecmin(abs(v(xdut.xladder.tap5)) lt 1e30) eq 1)
+let brownout_valid = (time[length(time) - 1] gt 82.01u) and (vecmin(abs(v(vref)) lt 1e30) eq 1) and (vecmin(abs(v(xdut.por)) lt 1e30) eq 1) and (vecmin(abs(v(ready)) lt 1e30) eq 1) and (vecmin(abs(v(valid)) lt 1e30) eq 1) and (vecmin(abs(v(xdut.xladder.tap5)) lt 1e30) eq 1)
 if brownout_valid
   meas tran vref_loaded find v(vref) at=19u
 

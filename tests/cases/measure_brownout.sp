@@ -25,7 +25,7 @@ Rvalid valid 0 1k
 .control
 set num_threads=1
 save v(vref) v(xdut.por) v(ready) v(valid) v(xdut.xladder.tap5)
-tran 50n 82u 0 50n
+tran 50n 83u 0 50n
 .include benches/measure/brownout.sp
 .endc
 .end
