@@ -11,13 +11,15 @@ Vddl vddl 0 PWL(0 0 2u 0 3u {vdd_logic})
 Vtest vtest_source 0 PWL(0 0 3u 0 4u {vref_target})
 
 * TESTER LOGIC INPUTS
-* The logic idles without a code until TRIM at 14.2 us, and reset falls
-* at 20.2 us, while the calibration clocks the latch with EN high.
+* TRIM rises at 6.2 us, and reset falls at 12.2 us, while the calibration
+* clocks the latch with EN high. A field load of code 16 at 32.2 us then
+* sets the field mode's idle state, against which the current after the
+* reset is judged.
 Vclk clk_in 0 PULSE(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
-Vrst rst_in 0 PWL(0 0 4.2u 0 4.21u {vdd_logic} 20.2u {vdd_logic} 20.21u 0 21.2u 0 21.21u {vdd_logic})
-Vtrim trim_in 0 PWL(0 0 14.2u 0 14.21u {vdd_logic} 16.2u {vdd_logic} 16.21u 0)
-Vload load_in 0 0
-Vcode4 code_in4 0 0
+Vrst rst_in 0 PWL(0 0 4.2u 0 4.21u {vdd_logic} 12.2u {vdd_logic} 12.21u 0 13.2u 0 13.21u {vdd_logic})
+Vtrim trim_in 0 PWL(0 0 6.2u 0 6.21u {vdd_logic} 8.2u {vdd_logic} 8.21u 0)
+Vload load_in 0 PWL(0 0 32.2u 0 32.21u {vdd_logic} 34.2u {vdd_logic} 34.21u 0)
+Vcode4 code_in4 0 {vdd_logic}
 Vcode3 code_in3 0 0
 Vcode2 code_in2 0 0
 Vcode1 code_in1 0 0
@@ -28,7 +30,7 @@ Vcode0 code_in0 0 0
 .control
 set num_threads=1
 save i(Vdd) i(Vddl) v(xdut.en) v(xdut.clk)
-tran 20n 36u 0 50n
+tran 20n 48.5u 0 50n
 .include benches/measure/iq_reset.sp
 .endc
 .end

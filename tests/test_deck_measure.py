@@ -467,6 +467,36 @@ class BrownoutTest(DeckTest):
         self.assertFailed(run, BROWNOUT_FIGURES)
 
 
+IQ_RESET_FIGURES = ["after_reset_ua", "idle_ua", "added_ua", "en_high"]
+
+
+class IqResetTest(DeckTest):
+    def test_known_answer(self):
+        self.assertFigures(simulate("measure_iq_reset.sp"), {
+            "after_reset_ua": 21.5, "idle_ua": 14.0, "added_ua": 7.5, "en_high": 0}, rel=1e-4)
+
+    def test_lower_after_the_reset_is_negative(self):
+        run = simulate("measure_iq_reset.sp", [("20u 20u 32u 20u 33u 13.5u", "20u 12u 32u 12u 33u 13.5u")])
+        self.assertFigures(run, {"added_ua": -0.5}, rel=1e-3)
+
+    def test_enable_left_high_is_flagged(self):
+        run = simulate("measure_iq_reset.sp", [("17u 3.3 17.1u 0)", "17u 3.3 40u 3.3 40.1u 0)")])
+        self.assertFigures(run, {"en_high": 1})
+
+    def test_short_run_fails(self):
+        run = simulate("measure_iq_reset.sp", [("tran 50n 50u 0 50n", "tran 50n 46u 0 50n")])
+        self.assertFailed(run, IQ_RESET_FIGURES)
+
+    def test_missing_rail_fails(self):
+        run = simulate("measure_iq_reset.sp", [("save i(Vdd) i(Vddl)", "save i(Vdd)"),
+                                               ("Vddl vddl 0 1.2", "Vddx vddl 0 1.2")])
+        self.assertFailed(run, IQ_RESET_FIGURES)
+
+    def test_nan_fails(self):
+        run = simulate("measure_iq_reset.sp", [after("tran 50n 50u 0 50n", NAN + "let vdd#branch[300] = nan\n")])
+        self.assertFailed(run, IQ_RESET_FIGURES)
+
+
 class LoopTest(DeckTest):
     def test_known_answer(self):
         # T = -0.75 G1 / (3 G + jwC2); at 1 Hz wC2 is 6.28 uS against 3 mS
