@@ -1,4 +1,5 @@
 * SPARSE SOLVER
-* KLU factors and solves the whole circuit about twice as fast as the
-* default solver. .noise keeps the default, because KLU breaks it.
+* KLU factors and solves the whole circuit five times faster than the
+* default solver (doc/notes/signoff-time.md). .noise keeps the default,
+* because KLU breaks it.
 .options klu
