@@ -363,10 +363,19 @@ class SearchTargetTest(DeckTest):
         self.assertFigures(simulate("measure_search_target.sp"), {
             "half_tap_v": 0.888, "vtest_v": 0.88835, "expected_code": 15, "expected_variable": 15})
 
-    def test_odd_half_tap_goes_below(self):
-        # half tap 15 moved to 0.8905 V, now the nearest; odd, so VTEST 0.35 mV below it
+    def test_half_tap_above_the_target_goes_below(self):
+        # half tap 15 moved to 0.8905 V, now the nearest and above the target
         run = simulate("measure_search_target.sp", [("V15 tap15h 0 0.8925", "V15 tap15h 0 0.8905")])
         self.assertFigures(run, {"half_tap_v": 0.8905, "vtest_v": 0.89015, "expected_code": 15})
+
+    def test_odd_half_tap_below_the_target_goes_above(self):
+        # every half tap moved to 0.8285 + 0.004 k V: half tap 15 at 0.8885 V is the nearest, below the target
+        deck = (CASES / "measure_search_target.sp").read_text()
+        lines = re.findall(r"^V(\d+) tap\d+h 0 \S+$", deck, re.M)
+        moved = [(re.search(rf"^V{k} tap{k}h 0 \S+$", deck, re.M).group(0), f"V{k} tap{k}h 0 {0.8285 + 0.004 * int(k):.4f}")
+                 for k in lines]
+        run = simulate("measure_search_target.sp", moved)
+        self.assertFigures(run, {"half_tap_v": 0.8885, "vtest_v": 0.88885, "expected_code": 16})
 
     def test_nearest_from_either_side(self):
         # half tap 14 at 0.8884 V (1.6 mV below) against half tap 15 at 0.8918 V (1.8 mV above)

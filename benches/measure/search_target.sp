@@ -1,10 +1,10 @@
 * TESTER VOLTAGE BESIDE A HALF STEP
 * Runs on the deck's operating point, which holds the half taps
 * v(xdut.xladder.tap0h) to tap30h; half tap k lies between codes k and
-* k + 1. VTEST goes 0.35 mV to one side of the half tap nearest
-* vref_target, above it when k is even (nearest code k + 1) and below it
-* when k is odd (nearest code k), so the runs of a sign-off see both
-* sides. Taps that are not finite or do not rise, or a target outside
+* k + 1. VTEST goes 0.35 mV from the half tap nearest vref_target toward
+* the target, so it stays near the chosen VREF, and the side (nearest code
+* k + 1 above, k below) changes with the corner and the mismatch sample.
+* Taps that are not finite or do not rise, or a target outside
 * them, leave no placement. The expected code outlives the operating
 * point's plot as the variable expected.
 let place_valid = 0
@@ -39,7 +39,10 @@ let place_valid = rising and (nearest ge 0) and (v_low lt vref_target) and (vref
 if place_valid
   set half = "$&nearest"
   let half_tap_v = v(xdut.xladder.tap{$half}h)
-  let side = 1 - 2 * (nearest - 2 * floor(nearest / 2))
+  let side = 1
+  if vref_target lt half_tap_v
+    let side = -1
+  end
   let vtest_level = half_tap_v + side * 0.35m
   let expected_code = nearest + (side gt 0)
   set expected = "$&expected_code"

@@ -1,8 +1,8 @@
 measure_search_target test deck: half taps 4 mV apart from 0.8320 V
 * Half tap k sits at 0.832 + 0.004 k V, so half tap 14 (0.888 V) is the
 * nearest to the 0.890 V target, 2 mV below it, and half tap 15 (0.892 V)
-* is 2 mV above it. Half tap 14 is even, so VTEST goes 0.35 mV above it
-* and the nearest code is 15.
+* is 2.5 mV above it. VTEST goes 0.35 mV from half tap 14 toward the
+* target, above it, and the nearest code is 15.
 .subckt measure_ladder
 V0 tap0h 0 0.832
 V1 tap1h 0 0.836
