@@ -10,7 +10,7 @@ An always-on, production-trimmed voltage reference for an SG13G2 automotive cont
          │           │ │ M1..M8 R1 │◀────────┤ R2, 63 taps, ├───▶│ preamp and   │
          └─────┬─────┘ └───────────┘  LBOT   │ 6-level tree │VREF│ StrongARM    │
           POR  │ READY                       └───────▲──────┘    └──▲───────┬───┘
-         ┌─────┴────────────────────────┐  SEL/SELB  │CLK,EN,CAL,OFS│        │ CMP (1.2 V)
+         ┌─────┴────────────────────────┐  SEL/SELB  │ CLK,EN,CAL,OFS│       │ CMP (1.2 V)
          │ level shifters x16, preset   ├────────────┘───────────────┘       │
          │ by POR to code 16, CAL off,  │                                    │
          │ offset code 64               │                                    │
