@@ -23,7 +23,7 @@ The chosen VREF is **0.890 V**. Every trim and search in the benches aims at it.
 | load, code_in[4:0] | input | 1.2 V | field code and its strobe |
 | code[4:0] | output | 1.2 V | code held in the register |
 | done | output | 1.2 V | search finished |
-| range | output | 1.2 V | VTEST lay outside the span of codes 0 to 31 |
+| range | output | 1.2 V | VTEST lay outside the span of codes 0 to 31, or the offset calibration ended at trim code 0 or 127 |
 | valid | output | 1.2 V | the level shifters hold the register's code |
 
 READY, CMP and the level-shifter drives (SET, CLR, clock and enable) run between the trim logic and the analog macro and are not pins of the IP.
@@ -100,6 +100,8 @@ The curves were made by `make model-record` and `make datasheet-plots` on the so
 
 Each search starts with a calibration of the comparator's offset. CAL puts both preamplifier inputs on the first trial's half tap, and a 7-bit successive approximation of the latch's own decisions, MSB first, sets an offset trim in the preamplifier (a current DAC steered between the pair's degenerated sources, about 0.2 mV a code and at least 10.6 mV either side of code 64 at every corner, see `doc/notes/comparator-offset-trim.md`). CAL is then released, and the code is held through the search and kept for the next one; the trim is idle while EN is low. The first calibration bit has the search's two settling cycles and each later bit two cycles, so the calibration takes 16 cycles.
 
+The successive approximation leaves the comparator's threshold anywhere from zero to one trim step towards the lower code. The trim's fixed unit therefore feeds the pair's SP side only while CAL is high and is dumped to VSS once CAL falls, which moves the threshold half a trim step towards the higher code and centres the residual (`doc/notes/offset-trim-centring.md`). A calibration that ends at trim code 0 or 127 means the offset lies at or beyond the trim's range, so RANGE is raised at DONE and the part is rejected like one whose VTEST lies outside the codes' span.
+
 The search then runs MSB first, four clock cycles a bit: the trial tap is driven, two cycles let VREF settle through the tree into the comparator's input, and one cycle clocks the comparator. Trial code c is judged at the half-step tap between codes c - 1 and c, so the search returns the code nearest VTEST. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span. TRIM, LOAD and CODE_IN pass two-flop synchronisers, as READY does. A search starts only while READY is high, and a READY drop during the calibration or the search abandons it and starts again with the calibration once the core is back, because POR presets the offset trim to code 64.
 
 ### Tester procedure
@@ -107,7 +109,7 @@ The search then runs MSB first, four clock cycles a bit: the trial tap is driven
 1. Power VDD and VDDL, hold rst_n low for at least three clock cycles, then release it. With a 10 us VDD ramp from 0 V, VREF is within 1% of its final value 11.02 us after the ramp starts at the slowest corner (slow_cold), that is 1.02 us after VDD reaches its final value, and READY follows the core.
 2. Drive VTEST to the chosen VREF (0.890 V) through the probe. The probe must not drive VTEST before VDD is up, because the pad's ESD diode would then feed the rail.
 3. Raise TRIM and hold it for at least two clock cycles. The comparator is calibrated and the search follows. DONE rises 38 clock cycles after TRIM rises (42 when the result is code 0 or code 31), or after READY if TRIM came first. VTEST must stay steady from TRIM until DONE, although the calibration does not read it.
-4. Reject the part if RANGE is high. Otherwise read CODE and program it into the part's code storage.
+4. Reject the part if RANGE is high: VTEST lay outside the span of the codes, or the comparator's offset lay beyond its trim's range. Otherwise read CODE and program it into the part's code storage.
 5. In the field, drive the stored code on CODE_IN and raise LOAD for at least three clock cycles, with CODE_IN steady while LOAD is high. The code is taken on the third rising edge after LOAD rises, DONE and RANGE are cleared, and VALID rises once the level shifters hold it.
 
 | step | clock cycles at 1 MHz | time |
