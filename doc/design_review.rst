@@ -328,8 +328,8 @@ the low-noise output and the drawn comparator, which are not built yet.
        its residual beyond half the local step.
      - ``search`` at every corner and over mismatch (search_residual,
        search_residual_mismatch); ``logic`` (the calibration's cases);
-       planted fault offset_trim_weights; ``benches/dev/comparator_trim.sp``
-       for the trim's range and step at each corner
+       ``comparator_trim`` for the trim's range and step at each corner,
+       with the planted fault offset_trim_reversed
    * - 25
      - Averaging a normal and an input-swapped search rounds wrongly: with
        +5 mV of offset and VTEST a quarter step either side of a half tap
@@ -352,3 +352,75 @@ the low-noise output and the drawn comparator, which are not built yet.
        VREF, weighted by the preamplifier's output pole, and printed.
      - ``search`` (search_residual, search_residual_mismatch); ``noise``
        (band_noise_mv)
+
+Findings of the review of the calibration and of the sign-off's time
+-----------------------------------------------------------------------
+
+The numbers are those of the review's list. Finding 35 (the span's centre
+against the spread) and findings 28 to 34 (the temperature trim) belong to
+work that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The sign-off's budget leaned on tolerances that cure recorded
+       failures: its runs added up to about 234 CPU-minutes, the longest
+       single runs 497 to 707 s, and the default abstol and chgtol bring
+       back the ESD-diode ramp failure and a 1-in-20 latch failure.
+     - serious
+     - KLU for every DC and transient deck, the tight tolerances kept in
+       every transient, the whole-circuit benches started by a 2 us ramp
+       and ended 4 us after DONE, ``search_range`` and ``brownout`` each
+       split in two, and the offset trim's fault moved to a DC bench
+       (``doc/notes/signoff-time.md``).
+     - the README's CPU table from the clean-clone run of ``.ci/run``
+   * - 36
+     - The residual rows could not see the error that they bound: with
+       VTEST 0.26 mV inside a half tap at tt, any comparator error from
+       -3.6 to +4.2 mV kept them met, and 4 us after DONE VREF was still
+       0.19 mV off its tap from EN's kick on PG.
+     - serious
+     - Each search run places VTEST 0.35 mV from the half tap nearest the
+       chosen VREF toward it, from an operating point earlier in the same
+       run, and a row holds the returned code to the nearest one. The
+       residual is read from the taps and VTEST 5 ns before the last
+       decision edge, and VREF is still checked against the result's tap
+       4 us after DONE.
+     - ``search`` at every corner and over mismatch (search_nearest,
+       search_nearest_mismatch, search_residual, search_residual_mismatch);
+       the rows with the calibration switched off on a copy
+       (``doc/notes/search-rows-checked.md``)
+   * - 37
+     - The calibration left its threshold 0 to 1 least step towards the
+       lower code, and an offset code of 0 or 127 raised nothing.
+     - moderate
+     - The trim's fixed unit leaves SP once CAL falls, which centres the
+       residual by half a step. RANGE rises when the calibration ends at
+       code 0 or 127, and the tester rejects the part.
+     - ``comparator_trim`` at every corner (offset_trim_range_low,
+       offset_trim_range_high, offset_trim_step, offset_trim_monotonic);
+       ``logic`` (cases at both ends and the centred cases); the search over
+       the mismatch run at fast_hot once (``doc/notes/search-rows-checked.md``)
+   * - 38
+     - A reset during a search left EN high and the comparator drawing
+       about 7.5 uA, because en_clr and clk_clr were driven only once a
+       code was held.
+     - moderate
+     - en_clr and clk_clr are driven whenever READY is up and no search
+       runs; the tap stays undriven until a code is held.
+     - ``logic`` (reset during the calibration and during the bits);
+       ``iq_reset`` at tt (iq_after_reset)
+   * - 39
+     - VREF moved by about 60 mV for about 1.5 us as EN fell after DONE,
+       and VALID rose while the tree's charge still settled.
+     - moderate
+     - VREF's settling to 0.1% is printed from DONE and from VALID at every
+       corner and given in the datasheet's timing table.
+     - ``search`` (settle_done_us); ``brownout`` (settle_valid_us)
