@@ -11,11 +11,12 @@ Vddl vddl 0 PWL(0 0 2u 0 3u {vdd_logic})
 Vtest vtest_source 0 PWL(0 0 3u 0 4u {vref_target})
 
 * TESTER LOGIC INPUTS
+* clock from 3.5 us, once VDDL is up, as in benches/lib/trim_request.sp
 * TRIM rises at 6.2 us, and reset falls at 12.2 us, while the calibration
 * clocks the latch with EN high. A field load of code 16 at 32.2 us then
 * sets the field mode's idle state, against which the current after the
 * reset is judged.
-Vclk clk_in 0 PULSE(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
+Vclk clk_in 0 PULSE(0 {vdd_logic} 3.5u 5n 5n 495n 1u)
 Vrst rst_in 0 PWL(0 0 4.2u 0 4.21u {vdd_logic} 12.2u {vdd_logic} 12.21u 0 13.2u 0 13.21u {vdd_logic})
 Vtrim trim_in 0 PWL(0 0 6.2u 0 6.21u {vdd_logic} 8.2u {vdd_logic} 8.21u 0)
 Vload load_in 0 PWL(0 0 32.2u 0 32.21u {vdd_logic} 34.2u {vdd_logic} 34.21u 0)

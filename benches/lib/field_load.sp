@@ -8,7 +8,8 @@ Vddl vddl 0 PWL(0 0 2u 0 3u {vdd_logic})
 Vtest vtest_source 0 0
 
 * TESTER LOGIC INPUTS
-Vclk clk_in 0 PULSE(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
+* clock from 3.5 us, once VDDL is up, as in benches/lib/trim_request.sp
+Vclk clk_in 0 PULSE(0 {vdd_logic} 3.5u 5n 5n 495n 1u)
 Vrst rst_in 0 PWL(0 0 4.2u 0 4.21u {vdd_logic})
 Vtrim trim_in 0 0
 Vload load_in 0 PWL(0 0 5.2u 0 5.21u {vdd_logic} 7.2u {vdd_logic} 7.21u 0)

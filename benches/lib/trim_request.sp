@@ -8,7 +8,10 @@ Vddl vddl 0 dc {vdd_logic} PWL(0 0 2u 0 3u {vdd_logic})
 Vtest vtest_source 0 dc {vtest_level} PWL(0 0 3u 0 4u {vtest_level})
 
 * TESTER LOGIC INPUTS
-Vclk clk_in 0 PULSE(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
+* The tester clocks the part once VDDL is up, as it would: clock edges
+* during the ramp restarted the step sequence while the tree floated, and
+* one mismatch sample stopped there (doc/notes/timestep-seeds.md).
+Vclk clk_in 0 PULSE(0 {vdd_logic} 3.5u 5n 5n 495n 1u)
 Vtrim trim_in 0 PWL(0 0 5.2u 0 5.21u {vdd_logic} 7.2u {vdd_logic} 7.21u 0)
 Vload load_in 0 0
 Vcode4 code_in4 0 0
