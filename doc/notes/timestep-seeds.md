@@ -16,7 +16,7 @@ Search decks were taken from `signoff sim signoff/vref.toml search --corner tt -
 | tt | 10 us | 21 to 80 | seed 80, at 0.506 us |
 | tt | 2 us | 21 to 40 | none |
 | slow_cold | 10 us | 21 to 24 | none |
-| fast_hot | 10 us | 21 to 24 | RESULT_FH |
+| fast_hot | 10 us | 21 to 24 | none |
 
 The trim bench was run as `python3 benches/trim.py` with signoff's environment, at 3.3 V and 27 C (sweeps upwards from -40 C), for the processes ss, ff, sf and fs with every resistor corner (typ, bcs, wcs), capacitors and HBT typical and the diode library of the process.
 
