@@ -29,7 +29,12 @@ save v(vref)
 * value. A run that ends elsewhere has stayed in the zero-current state.
 op
 
-tran 1u 11m 0 1u
+* RAMP
+* The core starts over about 3 ms of the ramp and nothing moves faster, so
+* the step is capped at 5 us. At 10 us the run stopped with "timestep too
+* small" at the pad's ESD diode at slow_cold; 5 us keeps VREF within 2 mV
+* of a 1 us run throughout and equal at the end.
+tran 5u 11m 0 5u
 set final_error_name = error_pct
 .include benches/measure/startup_final.sp
 .endc
