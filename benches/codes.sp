@@ -10,7 +10,6 @@ codes bench: VREF at each of the 32 codes
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
 .include benches/lib/shunt.sp
-.include benches/lib/solver.sp
 
 * SWEEP CONVERGENCE
 * At ss and -40 C Newton fails from the last code's solution at nearly every

@@ -18,7 +18,6 @@ HEADER = """{title}
 .include {root}/benches/lib/dut.sp
 .include {root}/benches/lib/nodeset.sp
 .include {root}/benches/lib/shunt.sp
-.include {root}/benches/lib/solver.sp
 """
 
 

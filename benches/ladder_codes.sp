@@ -5,7 +5,6 @@ ladder_codes bench: VREF at each of the 32 codes through the drawn ladder, selec
 .include benches/lib/parts.sp
 .include benches/lib/target.sp
 .include benches/lib/shunt.sp
-.include benches/lib/solver.sp
 
 * CORE, START-UP AND LADDER
 * As in vref_top. The tap tree's selects come from ideal sources at the

@@ -5,7 +5,6 @@ line bench: VREF over 2.97 to 3.63 V at codes 0, 16 and 31
 .include benches/lib/dut.sp
 .include benches/lib/nodeset.sp
 .include benches/lib/shunt.sp
-.include benches/lib/solver.sp
 
 * SWEEP CONVERGENCE
 * Each sweep starts from scratch, where Newton alone fails and gmin stepping

@@ -35,7 +35,6 @@ BLOCKS = """model bench: blocks
 .include {netlist}
 .include {root}/benches/lib/target.sp
 .include {root}/benches/lib/shunt.sp
-.include {root}/benches/lib/solver.sp
 
 Vdd vdd 0 3.3
 Vddl vddl 0 {{vdd_logic}}

@@ -5,7 +5,7 @@ Two failures outside CI named the tester pad's ESD diode (`diodevdd_2kv` in `ben
 - The `search` bench with a mismatch sample that CI does not draw stopped with "timestep too small" 0.5 us into the 10 us VDD ramp.
 - The `trim` bench's temperature sweep stopped with "Timestep too small; temp = 50" at a process and resistor corner that CI does not run.
 
-We reproduced both. Neither is caused by the pad, and neither is fixed yet. The findings below are from the schematic of the start-up, level shifters and comparator with the extracted core and ladder (the netlists of `make all` on this branch).
+We reproduced both. Neither is caused by the pad. The findings below are from the schematic of the start-up, level shifters and comparator with the extracted core and ladder (the netlists of `make all` on this branch).
 
 ## Reproduction
 
@@ -43,9 +43,12 @@ The search failure follows the first clock edge of the tester, not the VDD level
 
 The trim failure is a DC convergence failure of the whole circuit. Every temperature point of the failing sweep needed gmin stepping. At 50 C dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, with the same r3_cmc vmax warnings in the ladder.
 
-## Not fixed
+## Fix of the search failure
 
-A fix in the pad would have moved the failure, not removed it, so the pad is unchanged. The candidates we see lie outside `benches/lib`:
+The whole-circuit benches now clock the logic from 3.5 us, once VDDL is up, as a tester would (`benches/lib/trim_request.sp`, `benches/lib/field_load.sp`, `benches/iq_reset.sp`), and ramp VDD in 2 us. Seed 80, which stopped at 0.506 us in the old deck, runs through in the new one, and through a copy of it with the clock moved back to 0.5 us. The pad is unchanged, because a change there only moved the failure.
 
-- The search decks clock the tester from 0.5 us, while VDD ramps and the trim logic has no supply. A tester does not clock an unpowered part (`doc/notes/tester-probe-at-power-up.md`). The clock can start once VDDL is up, before RST is released.
-- The ladder's inner tree nodes float while the level shifters are unpowered. A shunt on every node (`rshunt=1e12`) is known to move VREF by 30 uV at tt, which is more than these benches may move, so a fix belongs in the ladder's netlist.
+RESULTS_SEEDS
+
+## The trim bench at the skewed corners
+
+TRIM_RESULT
