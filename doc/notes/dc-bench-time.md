@@ -100,3 +100,7 @@ Apart from the slow_cold codes figures above, no figure moved by more than 10 uV
 | startup_slow error_pct at fast_hot | 3.0794e-08 | 1.8046e-08 | under 1 nV |
 
 The other figures of line, model and the start-up benches moved by less than 10 uV of VREF. The model's vgs_supply and i_supply come from differences of VREF and current at the supplies, which the decks print to six digits, so they move by one step of that print. Its step_max_pct (model_trim_step) is unchanged at all three corners.
+
+## KLU taken out of the DC decks
+
+The trim bench was then run at 3.3 V and 27 C at every process (tt, ss, ff, sf, fs) with every resistor corner (typ, bcs, wcs), with KLU and with the default solver (`signoff sim` of a scratch configuration with those 15 corners). With KLU the temperature sweeps lost Newton at seven corners (ff with bcs and wcs, fs with typ and wcs, sf with typ, bcs and wcs) before the options above, and at eight with them (ff with typ as well). With the default solver and the default options only sf with typ and bcs failed (`doc/notes/timestep-seeds.md`). Because KLU saves about 2 s a DC run, the DC decks (codes, line, the ladder's codes, and the decks of the trim, headroom and model benches) keep the default solver, and only the transients take KLU.

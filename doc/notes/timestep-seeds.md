@@ -1,4 +1,4 @@
-# The pad's ESD diode named in failures of other seeds and corners
+# Failures at other seeds and corners, and the pad's ESD diode
 
 Two failures outside CI named the tester pad's ESD diode (`diodevdd_2kv` in `bench_pad`, `benches/lib/parts.sp`):
 
@@ -47,8 +47,25 @@ The trim failure is a DC convergence failure of the whole circuit. Every tempera
 
 The whole-circuit benches now clock the logic from 3.5 us, once VDDL is up, as a tester would (`benches/lib/trim_request.sp`, `benches/lib/field_load.sp`, `benches/iq_reset.sp`), and ramp VDD in 2 us. Seed 80, which stopped at 0.506 us in the old deck, runs through in the new one, and through a copy of it with the clock moved back to 0.5 us. The pad is unchanged, because a change there only moved the failure.
 
-RESULTS_SEEDS
+Copies of the new `search` deck (the benches of commit 12cf2fc: 2 us ramp, clock from 3.5 us) cut to the first 6 us, past reset and the first clock edges, were run for more seeds than before:
+
+| corner | seeds | failed |
+|---|---|---|
+| tt | 41 to 80 | none |
+| slow_cold | 21 to 30 | none |
+| fast_hot | 21 to 30 | none |
+
+Seed 80 also runs through the whole new search.
 
 ## The trim bench at the skewed corners
 
-TRIM_RESULT
+The temperature sweeps of the trim bench were run once more at 3.3 V and 27 C at all fifteen combinations of process and resistor corner, with a scratch configuration of those corners (`signoff sim CONFIG trim --corner ...`). The results depend on the solver and on the Newton options of the DC decks:
+
+| deck options | corners that fail |
+|---|---|
+| default solver and options (before) | sf with typ and bcs; sf with wcs did not finish in 12 min |
+| KLU, default options | ff with bcs and wcs, fs with typ and wcs, sf with typ, bcs and wcs |
+| KLU, reltol 1e-6, itl2 20, noopiter | as above, and ff with typ |
+| default solver, reltol 1e-6, itl2 20, noopiter (now) | fs with typ and wcs, sf with bcs; sf with wcs did not finish in 13 min; sf with typ passes |
+
+Every failure is a whole-circuit DC point at which Newton, gmin stepping, source stepping and the transient operating point all fail, with the ladder's r3_cmc resistors driven past vmax on the way. The CI corners (tt, slow_cold, fast_hot) pass with every set. We have not found the node that keeps Newton from converging (the same search for the slow codes sweep is in `doc/notes/dc-bench-time.md`), so the trim bench does not yet hold at every corner of the kit: at the skewed corners it still stops, and this stays open.
