@@ -45,7 +45,7 @@ The trim failure is a DC convergence failure of the whole circuit. Every tempera
 
 ## Fix of the search failure
 
-The whole-circuit benches now clock the logic from 3.5 us, once VDDL is up, as a tester would (`benches/lib/trim_request.sp`, `benches/lib/field_load.sp`, `benches/iq_reset.sp`), and ramp VDD in 2 us. Seed 80, which stopped at 0.506 us in the old deck, runs through in the new one, and through a copy of it with the clock moved back to 0.5 us. The pad is unchanged, because a change there only moved the failure.
+The whole-circuit benches now clock the logic from 3.5 us, once VDDL is up, as a tester would (`benches/lib/trim_request.sp`, `benches/lib/field_load.sp`, `benches/iq_reset.sp`), and ramp VDD in 2 us. Seed 80, which stopped at 0.506 us in the old deck, runs through the first 8 us of the new one, and of a copy of it with the clock moved back to 0.5 us. The pad is unchanged, because a change there only moved the failure.
 
 Copies of the new `search` deck (the benches of commit 12cf2fc: 2 us ramp, clock from 3.5 us) cut to the first 6 us, past reset and the first clock edges, were run for more seeds than before:
 
@@ -54,8 +54,6 @@ Copies of the new `search` deck (the benches of commit 12cf2fc: 2 us ramp, clock
 | tt | 41 to 80 | none |
 | slow_cold | 21 to 30 | none |
 | fast_hot | 21 to 30 | none |
-
-Seed 80 also runs through the whole new search.
 
 ## The trim bench at the skewed corners
 
