@@ -90,6 +90,11 @@ XMR1 LP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMR2 LN CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, reset has 1 us
 XMR3 XP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, reset has 1 us
 XMR4 XN CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, reset has 1 us
+* The tail node is emptied in reset too. Left floating it decays through the
+* pair for as long as the clock stays low, and the latch's offset follows its
+* starting voltage, so the calibration's 1 us reset nulled another offset
+* than the search's 3 us reset leaves.
+XMR5 LT CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, reset has 1 us
 C3 XP VSS 3f   ; wire load
 C4 XN VSS 3f   ; wire load
 
