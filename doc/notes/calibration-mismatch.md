@@ -50,3 +50,22 @@ The test of the fix itself was a copy of the sample 1 and sample 3 run folders w
 | base_tt_mm, sample 2 | 17 | 17 | 0 | -0.478 | 55 | 0.050 |
 | base_tt_mm, sample 3 | 18 | 17 | 1 | 0.289 | 81 | 0.049 |
 | base_tt_mm, sample 4 | 16 | 16 | 0 | -0.333 | 69 | 0.051 |
+| fix_tt_mm, tt | 16 | 16 | 0 | -0.386 | 63 | 0.043 |
+| fix_tt_mm, sample 1 | 17 | 17 | 0 | -0.444 | 53 | 0.049 |
+| fix_tt_mm, sample 2 | 17 | 17 | 0 | -0.478 | 54 | 0.050 |
+| fix_tt_mm, sample 3 | 17 | 17 | 0 | -0.310 | 74 | 0.049 |
+| fix_slow_cold, slow_cold | 8 | 8 | 0 | -0.307 | 63 | 0.050 |
+| fix_fast_hot, fast_hot | 27 | 27 | 0 | -0.370 | 59 | 0.044 |
+
+With the fix the calibration moves the trim by 11 and 10 codes at samples 1 and 3 instead of 14 and 17, and every run returns the expected code. The kick stays near 0.05 mV against the limit of 1 mV. The offset trim, headroom and idle-current benches hold the latch clock low or take the preamplifier in DC, where LT only moves from a floating node to VSS, so we did not rerun them.
+
+## Attempts that failed
+
+A comparator block bench with a core stand-in diode and the mismatch libraries at seed 1 was meant to measure the latch threshold after either decision and after either reset time. Its monotonic ramp over 6 mV never crossed that seed's threshold, and its finer run with ±20 mV presets between the tests stopped with 'timestep too small' at the mirror gate. We dropped it and kept to the whole-circuit runs.
+
+## Open
+
+- tt sample 4 with the fix and the remaining 16 tt samples are not yet run.
+- The fast_hot mismatch samples that missed by one code before the fix are not yet rerun.
+- Without mismatch the calibration ends at offset code 59 at fast_hot, against 63 at tt and slow_cold.
+- The latch's own offset reaches 2.3 mV at the input in sample 1. The calibration covers it, but a latch whose regeneration devices are referred to the input with more gain would leave less to calibrate.
