@@ -54,6 +54,7 @@ The test of the fix itself was a copy of the sample 1 and sample 3 run folders w
 | fix_tt_mm, sample 1 | 17 | 17 | 0 | -0.444 | 53 | 0.049 |
 | fix_tt_mm, sample 2 | 17 | 17 | 0 | -0.478 | 54 | 0.050 |
 | fix_tt_mm, sample 3 | 17 | 17 | 0 | -0.310 | 74 | 0.049 |
+| fix_tt_mm, sample 4 | 16 | 16 | 0 | -0.333 | 68 | 0.051 |
 | fix_slow_cold, slow_cold | 8 | 8 | 0 | -0.307 | 63 | 0.050 |
 | fix_fast_hot, fast_hot | 27 | 27 | 0 | -0.370 | 59 | 0.044 |
 
@@ -65,7 +66,7 @@ A comparator block bench with a core stand-in diode and the mismatch libraries a
 
 ## Open
 
-- tt sample 4 with the fix and the remaining 16 tt samples are not yet run.
+- The remaining 16 tt samples are not yet run with the fix.
 - The fast_hot mismatch samples that missed by one code before the fix are not yet rerun.
 - Without mismatch the calibration ends at offset code 59 at fast_hot, against 63 at tt and slow_cold.
 - The latch's own offset reaches 2.3 mV at the input in sample 1. The calibration covers it, but a latch whose regeneration devices are referred to the input with more gain would leave less to calibrate.
