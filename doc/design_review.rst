@@ -392,7 +392,10 @@ work that is not built yet.
        run, and a row holds the returned code to the nearest one. The
        residual is read from the taps and VTEST 5 ns before the last
        decision edge, and VREF is still checked against the result's tap
-       4 us after DONE.
+       4 us after DONE. The new rows showed that the latch's floating tail
+       gave the calibration (1 us of reset) another offset than the search
+       (3 us), so the tail is now reset with the latch
+       (``doc/notes/calibration-mismatch.md``).
      - ``search`` at every corner and over mismatch (search_nearest,
        search_nearest_mismatch, search_residual, search_residual_mismatch);
        the rows with the calibration switched off on a copy
