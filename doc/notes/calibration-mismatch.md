@@ -66,7 +66,8 @@ A comparator block bench with a core stand-in diode and the mismatch libraries a
 
 ## Open
 
-- The remaining 16 tt samples are not yet run with the fix.
 - The fast_hot mismatch samples that missed by one code before the fix are not yet rerun.
 - Without mismatch the calibration ends at offset code 59 at fast_hot, against 63 at tt and slow_cold.
 - The latch's own offset reaches 2.3 mV at the input in sample 1. The calibration covers it, but a latch whose regeneration devices are referred to the input with more gain would leave less to calibrate.
+
+With the fix, CI's 20 samples at tt all returned the expected code (`signoff sim signoff/vref.toml search --corner tt --samples 20` on commit 1abba4d, outside CI): offset codes 40 to 90, residual -0.478 to -0.231 mV, error 0.155 to 0.232%.
