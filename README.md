@@ -131,7 +131,7 @@ R1 and the R2 base are both about 61% rsil and 39% rhigh by resistance (14 rsil 
 | start-up | `circuits/vref_startup.sp` | VDD VDDL VSS PG NG POR READY | senses NG low, pulls PG down until the core runs, POR at 3.3 V, READY at 1.2 V |
 | ladder | `circuits/vref_ladder.sp` | LTOP LBOT VREF SEL[5:0] SELB[5:0] VSS | R2 base, 31 two-unit rhigh segments of graded length, 6-level tree of 126 hv NMOS switches into VREF |
 | level shifter | `circuits/vref_level_shifter.sp` | VDD VDDL VSS SET CLR PRE Q QB | cross-coupled hv latch, lv set/clear pull-downs under hv cascodes gated by VDDL, preset by PRE |
-| comparator | `circuits/vref_comparator.sp` | VDD VDDL VSS PG INP INN CLK EN CAL CALB OFS[6:0] OFSB[6:0] OUT | PMOS-input hv preamplifier biased from PG with degenerated sources and a 7-bit offset trim (a current DAC steered between them), a calibration switch that puts both inputs on INN, StrongARM latch, SR latch, 1.2 V output |
+| comparator | `circuits/vref_comparator.sp` | VDD VDDL VSS PG INP INN CLK EN CAL CALB OFS[6:0] OFSB[6:0] OUT | PMOS-input hv preamplifier biased from PG with degenerated sources and a 7-bit offset trim (a current DAC steered between them), a calibration switch that puts both inputs on INN, StrongARM latch whose tail is reset with it, SR latch, 1.2 V output |
 | top | `circuits/vref_top.sp` | VDD VDDL VSS VREF VTEST SET[5:0] CLR[5:0] CKSET CKCLR ENSET ENCLR CALSET CALCLR OSET[6:0] OCLR[6:0] CMP READY | the blocks with sixteen level shifters; included by the benches |
 
 The ladder tap index is 2 x code + half. Six level shifters carry it, a seventh the comparator clock, an eighth the comparator enable, a ninth the calibration switch and seven more the offset trim code. POR presets them to tap 32 (code 16), clock low, enable low, calibration off and offset code 64, so VREF sits at its untrimmed mid value before the 1.2 V rail exists.
@@ -149,7 +149,7 @@ Units run north-south in both cells. Every N+ area outside a well has a substrat
 
 ### Trim logic
 
-`rtl/vref_trim.sv` keeps one code register and the comparator's offset trim code. Each search starts with a calibration: CAL puts both preamplifier inputs on tap 31, the first trial's half tap, and seven latch decisions set the offset trim MSB first (16 clock cycles), which the search then keeps (`doc/notes/comparator-offset-trim.md`). A search runs MSB first with four clock cycles a bit (drive the trial, two settling cycles, one comparator clock) and judges trial code c at the half-step tap c - 1/2, so it returns the nearest code. TRIM, LOAD and CODE_IN pass through two-flop synchronisers, as READY does, so a search starts on the third rising clock edge after TRIM rises and a field code is taken on the third edge after LOAD rises, with CODE_IN steady while LOAD is high. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span from code 0 to code 31. A search starts only while READY is high; a request made earlier waits, and a READY drop during a search abandons it and starts again once READY returns. The register is written by a search or by CODE_IN while LOAD is high (a field load also clears DONE and RANGE), and is driven into the level shifters whenever READY is high, so a core restart that preset code 16 is overwritten within two cycles.
+`rtl/vref_trim.sv` keeps one code register and the comparator's offset trim code. Each search starts with a calibration: CAL puts both preamplifier inputs on tap 31, the first trial's half tap, and seven latch decisions set the offset trim MSB first (16 clock cycles), which the search then keeps (`doc/notes/comparator-offset-trim.md`). Once CAL falls the trim's fixed unit leaves the pair's SP side, which centres the calibration's residual by half a trim step (`doc/notes/offset-trim-centring.md`), and a calibration that ends at trim code 0 or 127 raises RANGE at DONE. A search runs MSB first with four clock cycles a bit (drive the trial, two settling cycles, one comparator clock) and judges trial code c at the half-step tap c - 1/2, so it returns the nearest code. TRIM, LOAD and CODE_IN pass through two-flop synchronisers, as READY does, so a search starts on the third rising clock edge after TRIM rises and a field code is taken on the third edge after LOAD rises, with CODE_IN steady while LOAD is high. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span from code 0 to code 31. A search starts only while READY is high; a request made earlier waits, and a READY drop during a search abandons it and starts again once READY returns. The register is written by a search or by CODE_IN while LOAD is high (a field load also clears DONE and RANGE), and is driven into the level shifters whenever READY is high, so a core restart that preset code 16 is overwritten within two cycles. Outside a search the comparator's enable and clock are cleared whenever READY is high, also after a reset that came during a search, while the tap is driven only once a code is held (`doc/notes/reset-and-calibration-ends.md`).
 
 | port | dir | function |
 |---|---|---|
@@ -171,7 +171,7 @@ The tester procedure and its timing are in `doc/datasheet.md`, with the pins, th
 
 ### Model
 
-`model/vref_model.sv` is a real-number model of the reference as the trim logic sees it: VREF = VGS(M8) + R2(tap) / R1 * n VT ln(24), each term with its own temperature law and VGS(M8) and the current with a supply term, the R2 taps as a table, the level shifters, and CMP with the comparator's offset and its offset trim (the calibration runs as on the chip). Its parameters are read from a file that the `model` bench fits to block runs of the extracted core and ladder, the start-up and the comparator at each corner (`benches/model.py`, `benches/model_fit.py`); it is never typed in. The logic bench runs the trim logic against it with the fit at tt (`tests/cases/model_params_tt.txt`, written by `make model-params`), and `make model-record` trims 1,000 model parts.
+`model/vref_model.sv` is a real-number model of the reference as the trim logic sees it: VREF = VGS(M8) + R2(tap) / R1 * n VT ln(24), each term with its own temperature law and VGS(M8) and the current with a supply term, the R2 taps as a table, the level shifters, and CMP with the comparator's offset and its offset trim, half a trim step higher while CAL is high (the calibration runs as on the chip). Its parameters are read from a file that the `model` bench fits to block runs of the extracted core and ladder, the start-up and the comparator at each corner (`benches/model.py`, `benches/model_fit.py`); it is never typed in. The logic bench runs the trim logic against it with the fit at tt (`tests/cases/model_params_tt.txt`, written by `make model-params`), and `make model-record` trims 1,000 model parts.
 
 ## Benches
 

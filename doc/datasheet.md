@@ -119,6 +119,10 @@ The search then runs MSB first, four clock cycles a bit: the trial tap is driven
 | TRIM to DONE, codes 1 to 30 | 38 | 38 us |
 | TRIM to DONE, codes 0 and 31 | 42 | 42 us |
 | field load to VALID | 5 | 5 us |
+| VREF within 0.1% after DONE, worst corner | | SETTLE_DONE |
+| VREF within 0.1% after VALID, worst corner | | SETTLE_VALID |
+
+EN falls one cycle after DONE and its edge kicks PG, so every tap moves by tens of millivolts for about a microsecond. VREF is within 0.1% of its final value SETTLE_DONE_RANGE after DONE at the three corners (`search` bench, settle_done_us), and a programmer that reads VREF must wait that long. After a field load VALID rises once the level shifters hold the code, and VREF is then already within 0.1% (`brownout` bench, settle_valid_us: SETTLE_VALID_RANGE).
 
 ## Model
 
