@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: fits the real-number model to block simulations and compares it with the transistors."""
 
+import argparse
 import math
 import os
 import sys
@@ -245,11 +246,29 @@ def run_model(work, params_path, points):
     return series(figures, "model", len(points))
 
 
+def model_grid(work, params_path, extra=()):
+    """The model at every code over TEMPERATURES and SUPPLIES, a list a code, and at the EXTRA points."""
+    grid = [(celsius, supply) for supply in SUPPLIES for celsius in TEMPERATURES]
+    points = [(2 * c, celsius, supply) for c in range(32) for celsius, supply in grid]
+    values = run_model(work, params_path, points + list(extra))
+    return [values[c * len(grid):(c + 1) * len(grid)] for c in range(32)], values[len(points):]
+
+
+def print_steps(model):
+    step_max, step_min = step_extremes_pct([list(column) for column in zip(*model)])
+    print(f"step_max_pct = {step_max:.4f}")
+    print(f"step_min_pct = {step_min:.4f}")
+
+
 def simulate(name, title, body):
     return simulate_figures("model", name, deck_header(f"model bench: {title}") + BODY.format(body=body))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model bench")
+    parser.add_argument("--fit-only", action="store_true",
+                        help="block runs, the fit and the model at every code, without the whole-circuit comparison")
+    fit_only = parser.parse_args(argv).fit_only
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     target = target_voltage()
@@ -264,6 +283,13 @@ def main():
     params_path = work / "model_params.txt"
     write_parameters(params_path, params, taps, corner)
 
+    # MODEL RECORDS ALONE
+    # The planted ladder fault needs only the fit, which takes a third of
+    # the bench's time.
+    if fit_only:
+        print_steps(model_grid(work, params_path)[0])
+        return
+
     # TRANSISTORS
     vcodes = series(simulate("codes", "codes at 27 C and 3.3 V", CODES), "vcode", 32)
     code = nearest_code(vcodes, target)
@@ -273,11 +299,7 @@ def main():
     transistors = {c: sweep_values(figures, f"code{c}_") for c in codes}
 
     # MODEL AT EVERY CODE
-    # The grid of each code, then the trimmed code at 27 C and 3.3 V.
-    grid = [(celsius, supply) for supply in SUPPLIES for celsius in TEMPERATURES]
-    points = [(2 * c, celsius, supply) for c in range(32) for celsius, supply in grid]
-    values = run_model(work, params_path, points + [(2 * code, T0, VDD0)])
-    model = [values[c * len(grid):(c + 1) * len(grid)] for c in range(32)]
+    model, trimmed = model_grid(work, params_path, [(2 * code, T0, VDD0)])
 
     # AGREEMENT
     errors = {c: largest_difference_mv(model[c], transistors[c]) for c in codes}
@@ -288,10 +310,8 @@ def main():
     print(f"error_mv = {max(errors.values()):.4f}")
 
     # MODEL RECORDS OVER TEMPERATURE AND SUPPLY
-    step_max, step_min = step_extremes_pct([list(column) for column in zip(*model)])
-    print(f"step_max_pct = {step_max:.4f}")
-    print(f"step_min_pct = {step_min:.4f}")
-    print(f"deviation_pct = {deviation_pct(model[code], values[-1]):.4f}")
+    print_steps(model)
+    print(f"deviation_pct = {deviation_pct(model[code], trimmed[0]):.4f}")
     for name in ("vgs_v", "vgs_t1", "n0", "n_t1", "cmp_offset_v", "cmp_trim_lsb_v", "i_supply", "vgs_supply"):
         print(f"{name} = {params[name]:.6g}")
 

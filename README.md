@@ -23,65 +23,75 @@ An always-on, production-trimmed voltage reference for an SG13G2 automotive cont
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (which calls the README's test command, `make test`) on a clean clone of commit 556cd5d with HOME empty, on 2026-12-26 (`build/signoff/*/spec/values.csv` of that run). It ended `217 passed, 0 failed` and SIGNOFF PASS for all three configurations, in 49 min 28 s of wall time on 8 cores, over the 30 minutes that this README allows (listed in `signoff/pending` as ci_time); for its first 28 minutes `make model-record` ran beside it on two of the cores. The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic"; the column "netlist" says which blocks were extracted. The ladder's wire resistance is in the ladder's own configuration (`signoff/vref_ladder.toml`, below), not in these whole-circuit runs, to keep CI's time. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
+Every figure below is from one run of `.ci/run` (which calls the README's test command, `make test`) on a clean clone of commit e11edf7 with HOME empty, on 2026-12-26 (`build/signoff/*/spec/values.csv` of that run), with nothing else running on the machine. It ended `256 passed, 0 failed` and SIGNOFF PASS for all three configurations, in 24 min 36 s of wall time and 162.5 CPU-minutes (user and system time of `/usr/bin/time -v` around `.ci/run`) on 8 cores. The wall time is within the 25 minutes that this README allows and the CPU time is not within its 150 CPU-minutes, so ci_time stays in `signoff/pending` (`doc/notes/signoff-time.md`). The column "before" gives the same row in the clean-clone run of commit 556cd5d (49 min 28 s, 217 passed), at tt / slow_cold / fast_hot.
 
-| row | limit | tt | slow_cold | fast_hot | netlist | status |
+The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic". The ladder's wire resistance is in the ladder's own configuration (`signoff/vref_ladder.toml`, below). Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
+
+| row | limit | tt | slow_cold | fast_hot | before | status |
 |---|---|---|---|---|---|---|
-| trimmed_accuracy (%) | at most 3 | 1.008 | 0.648 | 1.295 | core, ladder extracted | met |
-| line_regulation (%) | at most 1 | 0.0074 | 0.0092 | 0.0071 | core, ladder extracted | met |
-| trim_step (%) | at most 0.6 | 0.440 | 0.418 | 0.431 | core, ladder extracted | met |
-| trim_monotonic (%) | at least 0 | 0.438 | 0.406 | 0.429 | core, ladder extracted | met |
-| trim_coverage (%) | at least 0 | 6.62 | 2.60 | 1.55 | core, ladder extracted | met |
-| trim_coverage_mismatch (%) | at least 0 | 5.75 to 7.00 | | | core, ladder extracted | met |
-| untrimmed_error (%), printed only | none | -0.17 | 4.41 | -4.87 | core, ladder extracted | |
-| untrimmed_deviation (%), printed only | none | 1.01 | 0.88 | 1.15 | core, ladder extracted | |
-| function_typical (%) | at most 1.5 | 0.190 (code 16) | | | core, ladder extracted | met |
-| search_accuracy (%) | at most 1.5 | 0.190 | 0.139 | 0.190 | core, ladder extracted | met |
-| search_accuracy_mismatch (%) | at most 1.5 | 0.014 to 0.230 | | | core, ladder extracted | met |
-| startup_settling (us) | at most 100 | 10.35 | 11.02 | 10.29 | core, ladder extracted | met |
-| quiescent_current (uA) | at most 30 | 14.74 | | | core, ladder extracted | met |
-| loop_gain_margin (dB) | at least 6 | 8.51 | 8.43 | 8.62 | core, ladder extracted | met |
-| psrr (dB), stretch | at least 40 | 69.8 | 68.2 | 70.0 | core, ladder extracted | met |
-| output_noise (uV rms), stretch | at most 50 | 68.7 | 65.4 | 73.9 | core, ladder extracted | missed (pending) |
-| model_agreement (mV) | at most 3 | 0.134 | 0.154 | 0.098 | model against core, ladder extracted | met |
-| logic_bench (failures of 164 cases) | at most 0 | 0 | | | RTL against the model, Icarus | met |
-| logic_reset (unknown outputs) | at most 0 | 0 | | | RTL in Icarus | met |
-| flow_violations (routing and antenna) | at most 0 | 0 | | | trim logic, stock OpenROAD flow | met |
-| flow_setup_slow, flow_setup_fast (ns) | at least 0 | 9.71, 9.88 | | | routed netlist and SPEF, OpenSTA | met |
-| flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.502, 0.153 | | | routed netlist and SPEF, OpenSTA | met |
-| flow_derate (%) | at least 5 | 5 | | | OpenSTA session | met |
+| trimmed_accuracy (%) | at most 3 | 1.008 | 0.647 | 1.295 | 1.008 / 0.648 / 1.295 | met |
+| line_regulation (%) | at most 1 | 0.0074 | 0.0092 | 0.0071 | same | met |
+| trim_step (%) | at most 0.6 | 0.440 | 0.416 | 0.431 | 0.440 / 0.418 / 0.431 | met |
+| trim_monotonic (%) | at least 0 | 0.438 | 0.410 | 0.429 | 0.438 / 0.406 / 0.429 | met |
+| trim_coverage (%) | at least 0 | 6.62 | 2.60 | 1.55 | same | met |
+| trim_coverage_mismatch (%) | at least 0 | 5.75 to 7.00 | | | same | met |
+| untrimmed_error (%), printed only | none | -0.17 | 4.41 | -4.87 | same | |
+| untrimmed_deviation (%), printed only | none | 1.01 | 0.88 | 1.15 | same | |
+| function_typical (%) | at most 1.5 | 0.202 (code 16) | | | 0.190 | met |
+| search_accuracy (%) | at most 1.5 | 0.202 | 0.162 | 0.224 | 0.190 / 0.139 / 0.190 | met |
+| search_accuracy_mismatch (%) | at most 1.5 | 0.154 to 0.232 | | | 0.014 to 0.230 | met |
+| startup_settling (us) | at most 100 | 10.39 | 10.93 | 10.25 | 10.35 / 11.02 / 10.29 | met |
+| quiescent_current (uA) | at most 30 | 14.74 | | | 14.74 | met |
+| loop_gain_margin (dB) | at least 6 | 8.51 | 8.43 | 8.62 | same | met |
+| psrr (dB), stretch | at least 40 | 69.8 | 68.2 | 70.0 | same | met |
+| output_noise (uV rms), stretch | at most 50 | 68.7 | 65.4 | 73.9 | same | missed (pending) |
+| model_agreement (mV) | at most 3 | 0.135 | 0.155 | 0.097 | 0.134 / 0.154 / 0.098 | met |
+| logic_bench (failures of 181 cases) | at most 0 | 0 | | | 0 of 164 | met |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | 0 | met |
+| flow_violations (routing and antenna) | at most 0 | 0 | | | 0 | met |
+| flow_setup_slow, flow_setup_fast (ns) | at least 0 | 9.71, 9.88 | | | 9.71, 9.88 | met |
+| flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.495, 0.145 | | | 0.502, 0.153 | met |
+| flow_derate (%) | at least 5 | 5 | | | 5 | met |
+
+The search figures moved because each search run now places VTEST 0.35 mV from the half tap nearest the chosen VREF instead of at 0.890 V, and because the comparator's calibration is centred and its latch tail reset (`doc/notes/search-nearest-code.md`, `doc/notes/calibration-mismatch.md`). The slow_cold step figures moved because the DC decks now converge each code to a reltol of 1e-6; at the default, points that left gmin stepping were accepted up to 0.56 mV off (`doc/notes/dc-bench-time.md`). The start-up settling times moved by up to 0.09 us with KLU, at the same final VREF. Every other figure of the DC and start-up benches is within 10 uV of VREF, or within its printed resolution, of the run before.
 
 Rows of the project's own (`signoff/vref.toml`), from the same run and netlists:
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| trimmed_accuracy_mismatch (%) | at most 3 | 0.96 to 1.15 | | | met |
-| search_range_low, search_range_high (RANGE raised) | at least 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| search_kick (mV) | at most 1 | 0.045 | 0.051 | 0.039 | met |
-| search_residual (mV), beyond half the local step | at most 0.7 | -0.264 | -0.592 | -0.217 | met |
-| search_residual_mismatch (mV) | at most 0.7 | -1.894 to 0.024 | | | met |
-| brownout_loaded (%) | at most 0.1 | 0.0002 | 0.0000 | 0.0000 | met |
-| brownout_recovery (%) | at most 0.1 | 0.0011 | 0.0003 | 0.0009 | met |
-| brownout_deep (%) | at most 0.1 | 0.0019 | 0.0002 | 0.0009 | met |
-| brownout_deep_ready (READY fell) | at least 1 | 1 | 1 | 1 | met |
-| startup_final (%) | at most 1 | 0.0004 | 0.0000 | 0.0000 | met |
-| startup_forced (%) | at most 1 | 0.0000 | 0.0000 | 0.0000 | met |
-| startup_slow_ramp (%) | at most 1 | 0.0000 | 0.0000 | 0.0000 | met |
-| trim_step_split (%), rhigh 1700, rsil 6.02 Ohm a square | at most 0.6 | 0.531 | 0.505 | 0.581 | met |
-| trim_monotonic_split (%) | at least 0 | 0.520 | 0.427 | 0.561 | met |
-| trim_step_mismatch (%) | at most 0.6 | 0.471 to 0.492 | | | met |
-| trim_monotonic_mismatch (%) | at least 0 | 0.423 to 0.440 | | | met |
-| trim_coverage_split (%), rhigh 1020, rsil 7.98 | at least 0 | 3.93 | | | met |
-| trim_coverage_ss_bcs (%), ss with rhigh 1020, rsil 6.02 | at least 0 | | 0.56 | | met |
-| trim_coverage_ff_wcs (%), ff with both sheets wcs (rhigh 1700, rsil 7.98) | at least 0 | | | 0.62 | met |
-| trim_coverage_ff_split (%), stretch, ff with rhigh 1020, rsil 7.98 | at least 0 | | | -1.60 | missed (pending) |
-| headroom (mV), VDD 2.97 V | at least 100 | 153.5 | 120.9 | 123.7 | met |
-| rules_latchup, rules_wide_metal (violations in both drawn cells) | at most 0 | 0, 0 | | | met |
-| model_trim_step (%), from the model over -40 to 125 C and 2.97 to 3.63 V | at most 0.6 | 0.443 | 0.442 | 0.439 | met |
+| row | limit | tt | slow_cold | fast_hot | before | status |
+|---|---|---|---|---|---|---|
+| trimmed_accuracy_mismatch (%) | at most 3 | 0.96 to 1.15 | | | same | met |
+| search_range_low, search_range_high (RANGE raised), now one bench each | at least 1 | 1, 1 | 1, 1 | 1, 1 | same | met |
+| search_kick (mV) | at most 1 | 0.043 | 0.050 | 0.044 | 0.045 / 0.051 / 0.039 | met |
+| search_residual (mV), read 5 ns before the last decision | at most 0.7 | -0.386 | -0.307 | -0.370 | -0.264 / -0.592 / -0.217, read 4 us after DONE | met |
+| search_residual_mismatch (mV) | at most 0.7 | -0.478 to -0.231 | | | -1.894 to 0.024 | met |
+| search_nearest (codes from the nearest) | at most 0 | 0 (code 16) | 0 (code 8) | 0 (code 27) | new | met |
+| search_nearest_mismatch | at most 0 | 0 in 20 samples | | | new | met |
+| brownout_loaded (%) | at most 0.1 | 0.0000 | 0.0001 | 0.0003 | 0.0002 / 0.0000 / 0.0000 | met |
+| brownout_recovery (%), 40 us after VDD returns | at most 0.1 | 0.0006 | 0.0006 | 0.0012 | 0.0011 / 0.0003 / 0.0009, 106 us after | met |
+| brownout_deep (%), now its own bench, 40 us after VDD returns | at most 0.1 | 0.0005 | 0.0006 | 0.0003 | 0.0019 / 0.0002 / 0.0009, 128 us after | met |
+| brownout_deep_ready (READY fell) | at least 1 | 1 | 1 | 1 | same | met |
+| iq_after_reset (uA), after a reset in a calibration, against a field load | at most 0.3 | 0.0002 | | | new | met |
+| startup_final (%) | at most 1 | 0.0004 | 0.0000 | 0.0000 | same | met |
+| startup_forced (%) | at most 1 | 0.0000 | 0.0000 | 0.0000 | same | met |
+| startup_slow_ramp (%) | at most 1 | 0.0000 | 0.0000 | 0.0000 | same | met |
+| trim_step_split (%), rhigh 1700, rsil 6.02 Ohm a square | at most 0.6 | 0.531 | 0.467 | 0.581 | 0.531 / 0.505 / 0.581 | met |
+| trim_monotonic_split (%) | at least 0 | 0.520 | 0.465 | 0.561 | 0.520 / 0.427 / 0.561 | met |
+| trim_step_mismatch (%) | at most 0.6 | 0.471 to 0.492 | | | same | met |
+| trim_monotonic_mismatch (%) | at least 0 | 0.423 to 0.440 | | | same | met |
+| trim_coverage_split (%), rhigh 1020, rsil 7.98 | at least 0 | 3.93 | | | same | met |
+| trim_coverage_ss_bcs (%), ss with rhigh 1020, rsil 6.02 | at least 0 | | 0.56 | | same | met |
+| trim_coverage_ff_wcs (%), ff with both sheets wcs | at least 0 | | | 0.62 | same | met |
+| trim_coverage_ff_split (%), stretch, ff with rhigh 1020, rsil 7.98 | at least 0 | | | -1.60 | same | missed (pending) |
+| headroom (mV), VDD 2.97 V | at least 100 | 153.5 | 120.9 | 123.7 | same | met |
+| offset_trim_range_low, offset_trim_range_high (mV), from code 64 | at least 8 | 12.89, 12.69 | 13.92, 13.70 | 10.75, 10.58 | new | met |
+| offset_trim_step (mV), largest | at most 0.25 | 0.201 | 0.217 | 0.168 | new | met |
+| offset_trim_monotonic (mV), smallest step | at least 0 | 0.200 | 0.217 | 0.166 | new | met |
+| rules_latchup, rules_wide_metal (violations in both drawn cells) | at most 0 | 0, 0 | | | same | met |
+| model_trim_step (%), from the model over -40 to 125 C and 2.97 to 3.63 V | at most 0.6 | 0.443 | 0.442 | 0.439 | same | met |
 
-The `noise` bench also prints the noise that each decision of a search carries (`band_noise_mv`, VREF's noise weighted by the preamplifier's output pole at 1.9 MHz): 0.129 mV rms at tt, 0.117 at slow_cold and 0.143 at fast_hot, beside the 0.7 mV of search_residual. A negative residual means that the search landed within half the local step of VTEST. The offset calibration set the trim between codes 37 and 94 over the mismatch samples (59 to 63 at the corners), against its range of 0 to 127 (`doc/notes/comparator-offset-trim.md`).
+The `search` bench also prints settle_done_us, the time from DONE until VREF last leaves 0.1% of its final value: 3.10 / 3.16 / 3.03 us at the corners and 3.10 to 3.15 us over the samples, the recovery from EN's kick on PG after DONE. The `brownout` bench prints settle_valid_us, the same from VALID after a field load: 0 / 0.08 / 0 us. The calibrated offset code was 63 / 63 / 59 at the corners and 40 to 90 over the samples. The `noise` bench prints the noise that each decision of a search carries (`band_noise_mv`, VREF's noise weighted by the preamplifier's output pole at 1.9 MHz): 0.129 / 0.117 / 0.143 mV rms. A negative residual means that the search landed within half the local step of VTEST; with VTEST 0.35 mV from a half tap a correct search reads near -0.35 mV and a search one code off near +0.35 mV, which the nearest-code rows catch.
 
-The drawn blocks' own configurations, from the same run, end SIGNOFF PASS. The core's simulates Magic's netlist with its coupling capacitance; the ladder's adds the wire resistance (`parasitics = "rc"`) and runs `benches/ladder_codes.sp`, the core and start-up with the drawn ladder and the tap selects from ideal sources:
+The drawn blocks' own configurations, from the same run, end SIGNOFF PASS with the same figures as before. The core's simulates Magic's netlist with its coupling capacitance; the ladder's adds the wire resistance (`parasitics = "rc"`) and runs `benches/ladder_codes.sp`, the core and start-up with the drawn ladder and the tap selects from ideal sources:
 
 | configuration | DRC errors | LVS | row | tt | slow_cold | fast_hot | area |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +100,7 @@ The drawn blocks' own configurations, from the same run, end SIGNOFF PASS. The c
 | | | | ladder_monotonic (%), at least 0 | 0.432 | 0.399 | 0.415 | |
 | | | | ladder_step_split (%), rhigh 1700, rsil 6.02, at most 0.6 | 0.535 | 0.485 | 0.581 | |
 
-The verdict of `signoff/vref.toml` in that run is SIGNOFF PASS, with all five planted faults caught. The stretch rows output_noise and trim_coverage_ff_split are missed and gate nothing; they stand in `signoff/pending`, the first with its three attempts (`doc/notes/output-noise.md`), the second with the analysis of the review's finding 17. The coverage at the sheet split is stated as a yield from the model instead (`make coverage-yield`, `doc/coverage_yield.md`): none of 10,000 parts at tt raises RANGE, 0.03% at slow_cold and 9.98% at fast_hot, all of those with rhigh low and rsil high, and the trimmed accuracy of the rest is at most 1.78%. The crossings of the specification's ranges (`doc/crossings.md`, `make crossings`) were run before the offset calibration and were not rerun; they met every row there, with trim coverage down to 0.56% (ss with bcs resistors), the search kick up to 0.48 mV (ff, 125 C, wcs resistors) and headroom down to 107.6 mV.
+The verdict of `signoff/vref.toml` in that run is SIGNOFF PASS, with all five planted faults caught. The stretch rows output_noise and trim_coverage_ff_split are missed and gate nothing; they stand in `signoff/pending`, the first with its three attempts (`doc/notes/output-noise.md`), the second with the analysis of the review's finding 17. The coverage at the sheet split is stated as a yield from the model instead (`make coverage-yield`, `doc/coverage_yield.md`). RECORDS_SENTENCE
 
 ## Set-up and use
 
