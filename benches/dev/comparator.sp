@@ -38,8 +38,30 @@ Rclk clocksource clk 10k
 Ven enablesource 0 pwl(0 {vdd} 14.2u {vdd} 14.205u 0)
 Ren enablesource en 10k
 
+* CALIBRATION SWITCH OPEN, OFFSET TRIM AT CODE 64
+Vcal calsource 0 0
+Rcal calsource cal 10k
+Vcalb calbsource 0 {vdd}
+Rcalb calbsource calb 10k
+Vtrimhigh trimhigh 0 {vdd}
+Ro0 0 ofs0 10k
+Ro1 0 ofs1 10k
+Ro2 0 ofs2 10k
+Ro3 0 ofs3 10k
+Ro4 0 ofs4 10k
+Ro5 0 ofs5 10k
+Ro6 trimhigh ofs6 10k
+Rob0 trimhigh ofsb0 10k
+Rob1 trimhigh ofsb1 10k
+Rob2 trimhigh ofsb2 10k
+Rob3 trimhigh ofsb3 10k
+Rob4 trimhigh ofsb4 10k
+Rob5 trimhigh ofsb5 10k
+Rob6 0 ofsb6 10k
+
 * DEVICE UNDER TEST
-Xdut vdd vddl 0 pg pad inn clk en out vref_comparator
+Xdut vdd vddl 0 pg pad inn clk en cal calb ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6
++ ofsb0 ofsb1 ofsb2 ofsb3 ofsb4 ofsb5 ofsb6 out vref_comparator
 Xload load out vddload 0 sg13g2_buf_1
 
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}

@@ -185,32 +185,47 @@ The tester procedure and its timing are in `doc/datasheet.md`, with the pins, th
 
 ## Benches
 
-Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with every block in transistors; logic levels reach the level shifters through kit `sg13g2_buf_1` cells. VTEST comes through `bench_pad` (1 kOhm, 2 pF of kit MIM, the kit's `diodevdd_2kv` and `diodevss_2kv`) and VREF carries 1 pF of kit MIM (`bench_load`). Each ngspice run has one thread. The times are the wall times of each single-thread run in the `make test` run of the Results, with eight runs sharing eight cores; they stand for the CPU time of a run. `search` and `search_range` run with ngspice's default reltol of 1e-3, which gives their figures within 10 uV of the other transients' 1e-4 in half the time (`doc/notes/search-time.md`).
+Every bench of `signoff/vref.toml` instantiates `vref_top`, or its blocks, with every block in transistors; logic levels reach the level shifters through kit `sg13g2_buf_1` cells. VTEST comes through `bench_pad` (1 kOhm, 2 pF of kit MIM, the kit's `diodevdd_2kv` and `diodevss_2kv`) and VREF carries 1 pF of kit MIM (`bench_load`). Each ngspice run has one thread. The transients take KLU and keep abstol 1e-13 and chgtol 1e-16; the DC decks keep the default solver with reltol 1e-6, `itl2=20` and `noopiter` (`doc/notes/signoff-time.md`, `doc/notes/dc-bench-time.md`). The whole-circuit benches whose subject is not start-up ramp VDD in 2 us and clock the logic once VDDL is up (`benches/lib/trim_request.sp`, `benches/lib/field_load.sp`).
 
-| bench | what it runs | figures | time a run (tt / slow_cold / fast_hot) |
-|---|---|---|---|
-| codes | DC sweep of the tap index over the 32 codes; also with rsil and rhigh apart, and over the 20 mismatch samples | step_max_pct, step_min_pct, cover_margin_pct | 12 / 107 / 10 s, 19 s a mismatch sample |
-| ladder_codes, in `signoff/vref_ladder.toml` as its `codes` | the core, start-up and the drawn ladder extracted with wire resistance, the tap selects from ideal sources at the level shifters' levels; DC sweep over the 32 codes, also with rhigh 1700 and rsil 6.02 | step_max_pct, step_min_pct | 85 s for the whole configuration, 3 corners and the split on 8 cores |
-| trim | command (`benches/trim.py`): nearest code at 27 C, 3.3 V, then -40 to 125 C in 15 C steps at 2.97, 3.3 and 3.63 V | deviation_pct, cover_margin_pct, untrimmed_*, code | 48 / 38 / 74 s, 59 s a mismatch sample |
-| line | DC sweep of VDD 2.97 to 3.63 V at codes 0, 16, 31 | shift_pct | 16 / 17 / 18 s |
-| search | whole circuit, trim logic under d_cosim (Verilator), offset calibration and 5-bit search against VTEST = 0.890 V, 62 us | error_pct, code, kick_mv, residual_mv, local_step_mv, offset_code | 270 / 393 / 281 s, 271 s a mismatch sample |
-| search_range | two calibrated searches, VTEST 20% below and 20% above the target, 108 us | range_low, range_high | 497 / 707 / 511 s |
-| brownout | field load of code 5, VDD dips to 2.0 V and then to 0.3 V for 20 us each with VDDL up | loaded_error_pct, error_pct, deep_error_pct, deep_ready_fell | 326 / 489 / 326 s |
-| startup | 10 us VDD ramp from 0 V, VDDL off, 300 us | settle_us, final_error_pct | 34 / 41 / 38 s |
-| startup_forced | core clamped at zero current at steady VDD, released at 5 us | error_pct | 31 / 34 / 34 s |
-| startup_slow | 10 ms VDD ramp, 11 ms | error_pct | 117 / 140 / 132 s |
-| iq | transient after start-up, comparator clock stopped | supply_ua | 40 s (tt only) |
-| loop | .ac of the core with the probe `Vloop` between NG and the M4 gate, in the bench's own top | gain_margin_db | 4 / 3 / 1 s |
-| psrr | .ac of VDD at code 16 | psrr_1khz_db | 5 / 4 / 5 s |
-| noise | .noise at code 16, 10 Hz to 100 kHz; and to 100 MHz weighted by the preamplifier's output pole (1.9 MHz), the noise that each decision of a search carries | output_uv, band_noise_mv | 10 / 8 / 10 s |
-| headroom | command (`benches/headroom.py`): operating points at 2.97 V at taps 0 and 62, comparator enabled, VTEST following VREF; VDS - VDSsat of every hv MOS of the core and of the preamplifier, its offset trim units included | headroom_mv, worst device named in the log | 9 / 11 / 7 s |
-| rules | command (`benches/rules.py`): the kit's rules LU.b and wide-metal spacing measured on both drawn GDS by `benches/rules_measure.py` | lu_b_violations, wide_space_violations | 2 s |
-| model | command (`benches/model.py`): block runs of the core with its start-up, the ladder, the comparator and two R1 units from -40 to 125 C at three supplies; the fit; the model in Icarus against the whole circuit at the trimmed code and codes 0, 16 and 31 | error_mv, step_max_pct, deviation_pct, the fitted parameters | 56 / 55 / 55 s (on 1 core outside CI) |
-| logic | command (`benches/logic.py`): the trim logic against the model in Icarus, 148 self-checking cases (every code, both sides of every half-step boundary, the ends and outside the span, field loads, TRIM before READY, READY drops at every bit, LOAD and reset during a search) | failures, cases | under 1 s |
-| flow | command (`benches/flow.py`): the stock OpenROAD flow on sg13g2_stdcell with `flow/config.mk` and `flow/vref_trim.sdc` (1 MHz, CORNERS = slow fast, 5% derate early and late), then OpenSTA once at each corner with its Liberty alone, the routed netlist and its SPEF | violations, setup and hold slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C), derate_pct | 111 s (on 2 cores outside CI) |
-| reset | command (`benches/reset.py`): the trim logic in Icarus, outputs after reset | unknown_outputs | under 1 s |
+The CPU column gives the wall time of each single-thread run in the clean-clone run of the Results, with eight runs sharing eight cores, which stands for the run's CPU time. The column before gives the same for the run of commit 556cd5d.
 
-The whole `.ci/run` took 49 min 28 s of wall time on 8 cores, with 20 mismatch samples each of `search`, `trim` and `codes`: 35 min for the rows of `signoff/vref.toml` and 12 min for its five planted faults, then under two minutes for the drawn blocks' configurations. The planted fault `startup_never_off` (`tests/faults/startup_never_off.patch`, a start-up injector whose gate is tied high) reruns `iq` and is caught by quiescent_current, and the layout fault `core_m7_row` (`tests/faults/core_m7_row.patch`, the M7 drain condition written for the whole centre row of the M6 array) is caught by LVS of the core. The ladder fault `ladder_growth` (`tests/faults/ladder_growth.patch`, the segments' growth typed as 1.0441 a code instead of 1.00441 in the generator) rebuilds the ladder's netlist, layout and extraction and is caught by model_trim_step, which the model bench prints. The comparator fault `offset_trim_reversed` (`tests/faults/offset_trim_reversed.patch`, every offset trim bit with its two switch gates swapped, so the balance rises with the code and the calibration walks the trim to one end) reruns `search` and is caught by search_residual. The logic fault `logic_trial_tap` (`tests/faults/logic_trial_tap.patch`, trial code c judged at tap 2c instead of 2c - 1) is caught by logic_bench, and `reset_done_unreset` (DONE left out of the reset) by logic_reset.
+| bench | what it runs | figures | CPU a run now (tt / slow_cold / fast_hot; a mismatch sample) | before |
+|---|---|---|---|---|
+| codes | DC sweep of the tap index over the 32 codes; also with rsil and rhigh apart, and over the 20 mismatch samples | step_max_pct, step_min_pct, cover_margin_pct | 8 / 35 / 7 s; 6 to 17 s a sample; 8 to 33 s at the sheet splits | 12 / 107 / 10 s; 19 s |
+| trim | command (`benches/trim.py`): nearest code at 27 C, 3.3 V, then -40 to 125 C in 15 C steps at 2.97, 3.3 and 3.63 V | deviation_pct, cover_margin_pct, untrimmed_*, code | 35 / 25 / 34 s; 27 to 40 s a sample; 24 to 30 s at the sheet crossings | 48 / 38 / 74 s; 59 s |
+| line | DC sweep of VDD 2.97 to 3.63 V at codes 0, 16, 31 | shift_pct | 9 / 9 / 10 s | 16 / 17 / 18 s |
+| search | whole circuit, trim logic under d_cosim (Verilator): operating point, VTEST 0.35 mV from the half tap nearest 0.890 V toward it, offset calibration and 5-bit search, 47 us | error_pct, code, expected_code, code_miss, kick_mv, residual_mv, local_step_mv, settle_done_us, offset_code | 206 / 212 / 214 s; 205 to 246 s a sample | 270 / 393 / 281 s; 271 s |
+| search_below | one calibrated search with VTEST 20% below the target, 48 us | range | 232 / 252 / 216 s | 497 / 707 / 511 s for both searches in one run |
+| search_above | one calibrated search with VTEST 20% above the target, 48 us | range | 231 / 270 / 230 s | (in search_range) |
+| brownout | field load of code 5, VDD dips to 2.0 V for 20 us with VDDL up, 40 us of recovery, 83 us | loaded_error_pct, settle_valid_us, error_pct, restarted, ready_fell | 95 / 97 / 95 s | 326 / 489 / 326 s for both dips in one run |
+| brownout_deep | as brownout, with VDD at 0.3 V for 20 us | error_pct, ready_fell, restarted | 136 / 140 / 112 s | (in brownout) |
+| startup | 10 us VDD ramp from 0 V, VDDL off, 300 us | settle_us, final_error_pct | 38 / 30 / 31 s | 34 / 41 / 38 s |
+| startup_forced | core clamped at zero current at steady VDD, released at 5 us | error_pct | 17 / 19 / 17 s | 31 / 34 / 34 s |
+| startup_slow | 10 ms VDD ramp, 11 ms | error_pct | 29 / 35 / 25 s | 117 / 140 / 132 s |
+| iq | transient after start-up, comparator clock stopped | supply_ua | 34 s (tt only) | 40 s (tt only) |
+| iq_reset | whole circuit: reset in the middle of a calibration, then a field load; supply current after each, 48.5 us | after_reset_ua, idle_ua, added_ua, en_high | 109 s (tt only) | new |
+| comparator_trim | DC sweep of the comparator's offset trim over its 128 codes with the threshold servo, comparator biased from the core | range_low_mv, range_high_mv, step_max_mv, step_min_mv | 14 / 12 / 11 s | new |
+| loop | .ac of the core with the probe `Vloop` between NG and the M4 gate, in the bench's own top | gain_margin_db | 3 / 3 / 4 s | 4 / 3 / 1 s |
+| psrr | .ac of VDD at code 16 | psrr_1khz_db | 4 / 4 / 6 s | 5 / 4 / 5 s |
+| noise | .noise at code 16, 10 Hz to 100 kHz; and to 100 MHz weighted by the preamplifier's output pole (1.9 MHz), the noise that each decision of a search carries | output_uv, band_noise_mv | 10 / 7 / 9 s | 10 / 8 / 10 s |
+| headroom | command (`benches/headroom.py`): operating points at 2.97 V at taps 0 and 62, comparator enabled, VTEST following VREF; VDS - VDSsat of every hv MOS of the core and of the preamplifier, its offset trim units included | headroom_mv, worst device named in the log | 12 / 12 / 8 s at 2.97 V | 9 / 11 / 7 s |
+| model | command (`benches/model.py`): block runs of the core with its start-up, the ladder, the comparator and two R1 units from -40 to 125 C at three supplies; the fit; the model in Icarus against the whole circuit at the trimmed code and codes 0, 16 and 31 | error_mv, step_max_pct, deviation_pct, the fitted parameters | 59 / 59 / 86 s | 56 / 55 / 55 s |
+| model_fit | command (`benches/model.py --fit-only`): the model bench's block runs and fit, and the model at every code over temperature and supply, without the whole-circuit comparison | step_max_pct, step_min_pct | 21 s at fast_hot, measured alone outside CI on commit ed8f3f9 | new |
+| rules | command (`benches/rules.py`): the kit's rules LU.b and wide-metal spacing measured on both drawn GDS by `benches/rules_measure.py` | lu_b_violations, wide_space_violations | 1 s (tt only) | 2 s |
+| logic | command (`benches/logic.py`): the trim logic against the model in Icarus, 181 self-checking cases (every code, both sides of every half-step boundary, the ends and outside the span, field loads, TRIM before READY, READY drops at every bit, LOAD and reset during a search and a calibration, offsets at and beyond the trim's ends, the centred calibration) | failures, cases | 1 s (tt only) | under 1 s |
+| flow | command (`benches/flow.py`): the stock OpenROAD flow on sg13g2_stdcell with `flow/config.mk` and `flow/vref_trim.sdc` (1 MHz, CORNERS = slow fast, 5% derate early and late), then OpenSTA once at each corner with its Liberty alone, the routed netlist and its SPEF | violations, setup and hold slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C), derate_pct | 121 s (tt only) | 111 s on 2 cores |
+| reset | command (`benches/reset.py`): the trim logic in Icarus, outputs after reset | unknown_outputs | 0 s (tt only) | under 1 s |
+
+In the clean-clone run the rows of `signoff/vref.toml` took 19 min 21 s of wall time, its five planted faults 3 min 12 s, and the drawn blocks' configurations about 1 min 30 s together; the run's processes used 162.5 CPU-minutes in all, against 253 for commit 14862cd. The search benches take two thirds of it: 23 runs of `search` and six of the range searches, each about 3.5 minutes with eight runs sharing the cores. The longest single runs were `search_above` and `search_below` at slow_cold (270 and 252 s) and mismatch samples of `search` (up to 246 s), over the 240 s that a run may take, and are listed with ci_time in `signoff/pending`.
+
+| planted fault | what the patch does | bench rerun | caught by | time in the clean-clone run |
+|---|---|---|---|---|
+| startup_never_off (`tests/faults/startup_never_off.patch`) | a start-up injector whose gate is tied high | `iq` at tt | quiescent_current | 32 s |
+| ladder_growth (`tests/faults/ladder_growth.patch`) | the segments' growth typed as 1.0441 a code instead of 1.00441 in the generator; rebuilds the ladder's netlist, layout and extraction | `model_fit` at every corner (in that run still the whole `model` bench, 71 to 118 s a corner with the other faults beside it) | model_trim_step | 190 s |
+| offset_trim_reversed (`tests/faults/offset_trim_reversed.patch`) | every offset trim bit with its two switch gates swapped, so the balance rises with the code | `comparator_trim` at every corner (12 to 26 s) | offset_trim_monotonic | 43 s |
+| logic_trial_tap (`tests/faults/logic_trial_tap.patch`) | trial code c judged at tap 2c instead of 2c - 1 | `logic` | logic_bench | 1 s |
+| reset_done_unreset (`tests/faults/reset_done_unreset.patch`) | DONE left out of the reset | `reset` | logic_reset | under 1 s |
+| core_m7_row (`tests/faults/core_m7_row.patch`, in `signoff/vref_core.toml`) | the M7 drain condition written for the whole centre row of the M6 array | none, the core's LVS | LVS of the core | 7 s |
 
 The figures written in the decks' `.control` blocks come from one shared copy of each measurement in `benches/measure/`, which the decks include and `tests/test_deck_measure.py` runs on small decks with known answers (`tests/cases/measure_*.sp`).
 

@@ -30,36 +30,38 @@ READY, CMP and the level-shifter drives (SET, CLR, clock and enable) run between
 
 ## Electrical characteristics
 
-Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.63 V, 125 C, bcs), and over the 20 fixed-seed mismatch samples at tt where a row asks for them. They come from the run of `.ci/run` on a clean clone of commit 556cd5d that the README's Results name. "Extracted" means the core and the ladder simulated from their extracted layouts (C only, coupling lumped to ground) with the start-up, level shifters and comparator from their schematics.
+Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.63 V, 125 C, bcs), and over the 20 fixed-seed mismatch samples at tt where a row asks for them. They come from the run of `.ci/run` on a clean clone that the README's Results name. "Extracted" means the core and the ladder simulated from their extracted layouts (C only, coupling lumped to ground) with the start-up, level shifters and comparator from their schematics.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
 | trimmed_accuracy (%) | at most 3 | 1.295 | fast_hot | extracted |
-| line_regulation (%) | at most 1 | 0.0091 | slow_cold | extracted |
+| line_regulation (%) | at most 1 | 0.0092 | slow_cold | extracted |
 | trim_step (%) | at most 0.6 | 0.440 | tt | extracted |
-| trim_monotonic (%) | at least 0 | 0.406 | slow_cold | extracted |
+| trim_monotonic (%) | at least 0 | 0.410 | slow_cold | extracted |
 | trim_coverage (%) | at least 0 | 1.55 | fast_hot | extracted |
 | trim_coverage_mismatch (%) | at least 0 | 5.75 | tt, sample 17 | extracted |
-| function_typical (%) | at most 1.5 | 0.190 | tt | extracted, whole circuit with the logic under d_cosim |
-| search_accuracy (%) | at most 1.5 | 0.190 | tt | extracted, whole circuit |
-| search_accuracy_mismatch (%) | at most 1.5 | 0.230 | tt, sample 10 | extracted, whole circuit |
-| search_residual (mV), beyond half the local step | at most 0.7 | -0.217 | fast_hot | extracted, whole circuit |
-| search_residual_mismatch (mV) | at most 0.7 | 0.024 | tt, sample 10 | extracted, whole circuit |
+| function_typical (%) | at most 1.5 | 0.202 | tt | extracted, whole circuit with the logic under d_cosim |
+| search_accuracy (%) | at most 1.5 | 0.224 | fast_hot | extracted, whole circuit |
+| search_accuracy_mismatch (%) | at most 1.5 | 0.232 | tt, 20 samples | extracted, whole circuit |
+| search_residual (mV), beyond half the local step, 5 ns before the last decision | at most 0.7 | -0.307 | slow_cold | extracted, whole circuit |
+| search_nearest (codes from the code nearest VTEST) | at most 0 | 0 | every corner | extracted, whole circuit |
+| search_nearest_mismatch | at most 0 | 0 | tt, 20 samples | extracted, whole circuit |
+| search_residual_mismatch (mV) | at most 0.7 | -0.231 | tt, 20 samples | extracted, whole circuit |
 | trim_step_mismatch (%) | at most 0.6 | 0.492 | tt, 20 samples | extracted |
-| startup_settling (us), from the start of a 10 us ramp | at most 100 | 11.02 | slow_cold | extracted |
+| startup_settling (us), from the start of a 10 us ramp | at most 100 | 10.93 | slow_cold | extracted |
 | quiescent_current (uA) | at most 30 | 14.74 | tt | extracted |
 | loop_gain_margin (dB) | at least 6 | 8.43 | slow_cold | extracted |
-| model_agreement (mV) | at most 3 | 0.154 | slow_cold | model against extracted |
+| model_agreement (mV) | at most 3 | 0.155 | slow_cold | model against extracted |
 | logic_bench (failures) | at most 0 | 0 | | RTL against the model, Icarus |
 | logic_reset (unknown outputs) | at most 0 | 0 | | RTL, Icarus |
 | flow_violations | at most 0 | 0 | | routed trim logic, stock OpenROAD flow |
 | flow setup slack, slow and fast (ns) | at least 0 | 9.71 | slow | routed netlist and SPEF, OpenSTA |
-| flow hold slack, slow and fast (ns) | at least 0 | 0.153 | fast | routed netlist and SPEF, OpenSTA |
+| flow hold slack, slow and fast (ns) | at least 0 | 0.145 | fast | routed netlist and SPEF, OpenSTA |
 | flow_derate (%) | at least 5 | 5 | | OpenSTA session |
 | psrr at 1 kHz (dB), stretch | at least 40 | 68.2 | slow_cold | extracted |
 | output_noise, 10 Hz to 100 kHz (uV rms), stretch | at most 50 | 73.9 (missed) | fast_hot | extracted, .noise |
 
-Printed without a limit: the untrimmed error at code 16 is -0.17% at tt, +4.41% at slow_cold and -4.87% at fast_hot, and the untrimmed deviation over temperature and supply is at most 1.15%. The noise that each decision of a search carries, VREF's noise weighted by the comparator preamplifier's output pole, is at most 0.143 mV rms (fast_hot, `noise` bench), beside the 0.7 mV of search_residual.
+Printed without a limit: the untrimmed error at code 16 is -0.17% at tt, +4.41% at slow_cold and -4.87% at fast_hot, and the untrimmed deviation over temperature and supply is at most 1.15%. The offset trim covers at least 10.58 mV either side of code 64 with steps of 0.166 to 0.217 mV (`comparator_trim`, fast_hot and slow_cold), and a reset in the middle of a calibration leaves 0.0002 uA more supply current than a field load (`iq_reset`, tt). The noise that each decision of a search carries, VREF's noise weighted by the comparator preamplifier's output pole, is at most 0.143 mV rms (fast_hot, `noise` bench), beside the 0.7 mV of search_residual.
 
 The ladder's step with its wire resistance, from its own configuration on the extracted layout with resistance (`signoff/vref_ladder.toml`, same run): at most 0.446% (fast_hot), at most 0.581% with rhigh at 1700 and rsil at 6.02 Ohm a square, and at least 0.399%.
 
@@ -119,10 +121,10 @@ The search then runs MSB first, four clock cycles a bit: the trial tap is driven
 | TRIM to DONE, codes 1 to 30 | 38 | 38 us |
 | TRIM to DONE, codes 0 and 31 | 42 | 42 us |
 | field load to VALID | 5 | 5 us |
-| VREF within 0.1% after DONE, worst corner | | SETTLE_DONE |
-| VREF within 0.1% after VALID, worst corner | | SETTLE_VALID |
+| VREF within 0.1% after DONE, worst corner | | 3.16 us (slow_cold) |
+| VREF within 0.1% after VALID, worst corner | | 0.08 us (slow_cold) |
 
-EN falls one cycle after DONE and its edge kicks PG, so every tap moves by tens of millivolts for about a microsecond. VREF is within 0.1% of its final value SETTLE_DONE_RANGE after DONE at the three corners (`search` bench, settle_done_us), and a programmer that reads VREF must wait that long. After a field load VALID rises once the level shifters hold the code, and VREF is then already within 0.1% (`brownout` bench, settle_valid_us: SETTLE_VALID_RANGE).
+EN falls one cycle after DONE and its edge kicks PG, so every tap moves by tens of millivolts for about a microsecond. VREF is within 0.1% of its final value 3.03 to 3.16 us after DONE at the three corners (`search` bench, settle_done_us), and a programmer that reads VREF must wait that long. After a field load VALID rises once the level shifters hold the code, and VREF is then already within 0.1% (`brownout` bench, settle_valid_us: at most 0.08 us).
 
 ## Model
 

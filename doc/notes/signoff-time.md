@@ -25,4 +25,29 @@ The load, that is the evaluation of the PSP and r3_cmc models through OSDI, take
 
 ## Time after
 
-CPU_TABLE
+The clean-clone runs of `.ci/run`, with HOME empty and nothing else on the machine, at commit 556cd5d (from the README of that commit) and at commit e11edf7 (`/usr/bin/time -v` around `.ci/run`):
+
+| | 556cd5d | e11edf7 |
+|---|---|---|
+| wall time, 8 cores | 49 min 28 s | 24 min 36 s |
+| CPU time, all processes | about 253 CPU-minutes (14862cd) | 162.5 CPU-minutes |
+| rows of `signoff/vref.toml` | 35 min | 19 min 21 s |
+| its planted faults | 12 min | 3 min 12 s |
+| longest single run | 707 s (search_range, slow_cold) | 270 s (search_above, slow_cold) |
+
+Each bench's runs, added up, as wall times of single-thread runs with eight runs sharing eight cores (which stand for their CPU time; the runs' sum exceeds the processes' CPU time a little, because eight runs share the memory bandwidth):
+
+| bench | runs | 556cd5d (min) | e11edf7 (min) |
+|---|---|---|---|
+| search | 23 | 106 | 84.6 |
+| search_range, then search_below and search_above | 3, then 6 | 28.6 | 23.9 |
+| trim | 26 | about 25 | 14.1 |
+| brownout, then brownout and brownout_deep | 3, then 6 | 19.0 | 11.3 |
+| codes | 27 | about 10.5 | 5.1 |
+| model | 3 | 2.8 | 3.4 |
+| startup, startup_forced, startup_slow | 9 | 10.0 | 4.0 |
+| iq_reset (new) | 1 | | 1.8 |
+| comparator_trim (new) | 3 | | 0.6 |
+| every other bench | 20 | 5.2 | 4.5 |
+
+The search benches are now two thirds of the total, at about 3.5 minutes a run. In a search at tt the calibration's 16 cycles take 45% of the time points (about 380 a cycle) and the search's 20 cycles 37% (about 280 a cycle), almost all of them in the 50 ns after each clock edge at which the logic's outputs change. Cutting those further needs the circuit's switching events, not the benches' timing, to cost less, and that is where the 150 CPU-minutes are still missed (ci_time in `signoff/pending`).
