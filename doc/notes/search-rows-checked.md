@@ -2,6 +2,8 @@
 
 The whole-circuit `search` bench places VTEST 0.35 mV to one side of the half tap nearest the chosen VREF and judges the calibrated search by search_nearest (code_miss, at most 0) and search_residual (residual_mv, at most 0.7 mV), each also over the 20 mismatch samples. The `iq_reset` bench resets the trim logic in the middle of a calibration and judges the added supply current by iq_after_reset (added_ua, at most 0.3 uA at tt). We broke each guarded function in a patched copy of main at commit f2bc5f0 and ran the rows, and we ran the search over the mismatch samples at fast_hot on main itself.
 
+Commit f2bc5f0 predates the reset of the latch's tail (`doc/notes/calibration-mismatch.md`), which these runs led to, and its VTEST went above the half tap at even half taps and below it at odd ones. After the tail reset CI's 20 samples at tt all return the nearest code. The fast_hot mismatch run below was not repeated with the tail reset, so its misses inside the trim's range describe the comparator before it; the two samples whose offset lies beyond the trim's range (6 and 9) raise RANGE and would be rejected with or without it.
+
 Every figure below is from `signoff sim signoff/vref.toml BENCH --corner X --samples N --out build/sim/NAME`, run in the copy named. The core and the ladder are extracted (C only, coupling lumped to ground), and the start-up, the level shifters and the comparator are schematic. No run failed. Residuals are in mV, codes are 5-bit trim codes and offset codes 7-bit comparator trim codes.
 
 ## Calibration without effect
