@@ -62,7 +62,7 @@ Findings of the first review
      - moderate
      - One more compare at code 0 or code 31 after the search, and a RANGE
        output.
-     - ``search_range`` (project rows search_range_low and search_range_high)
+     - ``search_below`` and ``search_above`` (project rows search_range_low and search_range_high)
    * - 7
      - The accuracy budget had no line for the TC that a PTAT step adds to
        the trimmed offset.
@@ -108,7 +108,7 @@ Cases of the second review
        search only. Trial code c is judged at tap c - 1/2, so the search
        returns the nearest code. RANGE is judged at code 0 and code 31, the
        span that trim_coverage counts as covered.
-     - ``search`` (error_pct), ``search_range``
+     - ``search`` (error_pct), ``search_below``, ``search_above``
    * - S3
      - TRIM raised while the core is still starting, or a VDD dip during a
        search, leaves stale compares and reports DONE with a wrong code.
@@ -263,7 +263,8 @@ Cases of the model and logic work
      - Two-flop synchronisers on TRIM and LOAD; the request edge is taken
        from the synchronised signal.
      - ``logic`` (logic_bench); ``reset`` (logic_reset); ``search``,
-       ``search_range`` and ``brownout`` through d_cosim
+       ``search_below``, ``search_above``, ``brownout``, ``brownout_deep`` and
+       ``iq_reset`` through d_cosim
 
 Findings of the review of the drawn blocks
 ------------------------------------------

@@ -21,7 +21,9 @@ CAL high ties the VTEST-side gate GP to INN through XMCT and opens XMCS, so both
 
 ## Testbench
 
-`benches/dev/comparator_trim.sp` biases the comparator from the real core, so the unit current follows the corner, temperature and resistor spread as on the chip. A servo moves VTEST until the preamplifier outputs balance, and the threshold is V(pad) - V(inn). Vcode is swept from 0 to 127 in quarter codes, with every bit moving linearly between integer codes, so the DC solution follows a continuous path through each carry. The bench then prints:
+`benches/comparator_trim.sp` (a sign-off bench since, with its figures in `benches/measure/offset_trim.sp`) biases the comparator from the real core, so the unit current follows the corner, temperature and resistor spread as on the chip. A servo moves VTEST until the preamplifier outputs balance, and the threshold is V(pad) - V(inn). Vcode is swept from 0 to 127 in quarter codes, with every bit moving linearly between integer codes, so the DC solution follows a continuous path through each carry. The bench then prints:
+
+It printed the following when the trim was designed; as a sign-off bench it prints only the summary figures and the figures of the calibration switch and the idle current.
 
 - `th0` to `th127` in mV, and the summary `range_low`, `range_high`, `step_max` and `step_min` in mV
 - `sp`, `dp`, `ap` and `tail` at codes 0 and 127, in V
