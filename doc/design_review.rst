@@ -379,8 +379,10 @@ work that is not built yet.
      - KLU for every DC and transient deck, the tight tolerances kept in
        every transient, the whole-circuit benches started by a 2 us ramp
        and ended 4 us after DONE, ``search_range`` and ``brownout`` each
-       split in two, and the offset trim's fault moved to a DC bench
-       (``doc/notes/signoff-time.md``).
+       split in two, and the offset trim's and the ladder's faults moved to
+       short benches (``doc/notes/signoff-time.md``). The clean-clone run
+       took 21 min 52 s and 157.1 CPU-minutes, the longest run 235 s; the
+       CPU budget of 150 is still missed (ci_time in ``signoff/pending``).
      - the README's CPU table from the clean-clone run of ``.ci/run``
    * - 36
      - The residual rows could not see the error that they bound: with

@@ -21,33 +21,35 @@ The load, that is the evaluation of the PSP and r3_cmc models through OSDI, take
 - `search_range` became `search_below` and `search_above`, one search each, which run side by side.
 - `brownout` became `brownout` (the dip to 2.0 V) and `brownout_deep` (the drop to 0.3 V), each with a 2 us ramp, a field load, its 20 us dip and 40 us of recovery after VDD returns (83 us against 330 us before). VREF came back within 0.01% of its loaded value 2.7 us after the dip and 4 us after the drop in the old bench at tt, so the 40 us still leave a wide margin.
 - The DC decks take reltol 1e-6, `itl2=20` and `noopiter`, and the slow start-up transients a larger step cap (`doc/notes/dc-bench-time.md`).
-- The planted reversed offset trim is caught by the offset trim's own DC bench `comparator_trim` (about 20 CPU-s a corner) instead of three whole searches.
+- The planted reversed offset trim is caught by the offset trim's own DC bench `comparator_trim` (about 15 s a corner) instead of three whole searches, and the planted ladder growth by `model_fit`, the model bench's block runs and fit alone (about 12 s a corner alone, 13 to 24 s beside the other faults), instead of the whole model bench (49 to 67 s).
 
 ## Time after
 
-The clean-clone runs of `.ci/run`, with HOME empty and nothing else on the machine, at commit 556cd5d (from the README of that commit) and at commit e11edf7 (`/usr/bin/time -v` around `.ci/run`):
+The clean-clone runs of `.ci/run`, with HOME empty and nothing else on the machine, at commit 556cd5d (from the README of that commit), at commit e11edf7 and at commit a13cf58, which adds the `model_fit` bench for the planted ladder fault (`/usr/bin/time -v` around `.ci/run`):
 
-| | 556cd5d | e11edf7 |
-|---|---|---|
-| wall time, 8 cores | 49 min 28 s | 24 min 36 s |
-| CPU time, all processes | about 253 CPU-minutes (14862cd) | 162.5 CPU-minutes |
-| rows of `signoff/vref.toml` | 35 min | 19 min 21 s |
-| its planted faults | 12 min | 3 min 12 s |
-| longest single run | 707 s (search_range, slow_cold) | 270 s (search_above, slow_cold) |
+| | 556cd5d | e11edf7 | a13cf58 |
+|---|---|---|---|
+| wall time, 8 cores | 49 min 28 s | 24 min 36 s | 21 min 52 s |
+| CPU time, all processes | about 253 CPU-minutes (14862cd) | 162.5 CPU-minutes | 157.1 CPU-minutes |
+| rows of `signoff/vref.toml` | 35 min | 19 min 21 s | 18 min 57 s |
+| its planted faults | 12 min | 3 min 12 s | 50 s |
+| longest single run | 707 s (search_range, slow_cold) | 270 s (search_above, slow_cold) | 235 s (a search sample) |
+
+The same benches took 270 s and 235 s as their longest runs in the two later runs: with eight runs sharing the memory bandwidth a run's time varies by about a tenth from run to run.
 
 Each bench's runs, added up, as wall times of single-thread runs with eight runs sharing eight cores (which stand for their CPU time; the runs' sum exceeds the processes' CPU time a little, because eight runs share the memory bandwidth):
 
-| bench | runs | 556cd5d (min) | e11edf7 (min) |
+| bench | runs | 556cd5d (min) | a13cf58 (min) |
 |---|---|---|---|
-| search | 23 | 106 | 84.6 |
-| search_range, then search_below and search_above | 3, then 6 | 28.6 | 23.9 |
-| trim | 26 | about 25 | 14.1 |
-| brownout, then brownout and brownout_deep | 3, then 6 | 19.0 | 11.3 |
-| codes | 27 | about 10.5 | 5.1 |
-| model | 3 | 2.8 | 3.4 |
+| search | 23 | 106 | 84.3 |
+| search_range, then search_below and search_above | 3, then 6 | 28.6 | 21.6 |
+| trim | 26 | about 25 | 13.6 |
+| brownout, then brownout and brownout_deep | 3, then 6 | 19.0 | 11.2 |
+| codes | 27 | about 10.5 | 5.3 |
+| model, and model_fit | 3, and 3 | 2.8 | 2.8, 0.6 |
 | startup, startup_forced, startup_slow | 9 | 10.0 | 4.0 |
-| iq_reset (new) | 1 | | 1.8 |
-| comparator_trim (new) | 3 | | 0.6 |
-| every other bench | 20 | 5.2 | 4.5 |
+| iq_reset (new) | 1 | | 1.9 |
+| comparator_trim (new) | 3 | | 0.7 |
+| every other bench | 20 | 5.2 | 4.1 |
 
 The search benches are now two thirds of the total, at about 3.5 minutes a run. In a search at tt the calibration's 16 cycles take 45% of the time points (about 380 a cycle) and the search's 20 cycles 37% (about 280 a cycle), almost all of them in the 50 ns after each clock edge at which the logic's outputs change. Cutting those further needs the circuit's switching events, not the benches' timing, to cost less, and that is where the 150 CPU-minutes are still missed (ci_time in `signoff/pending`).
