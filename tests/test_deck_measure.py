@@ -391,9 +391,13 @@ class SearchTargetTest(DeckTest):
         run = simulate("measure_search_target.sp", [("V20 tap20h 0 0.912", "V20 tap20h 0 0.907")])
         self.assertFailed(run, ["half_tap_v", "vtest_v", "expected_code"])
 
-    def test_target_outside_the_taps_fails(self):
-        run = simulate("measure_search_target.sp", [(".csparam vref_target = 0.890", ".csparam vref_target = 0.960")])
-        self.assertFailed(run, ["half_tap_v", "vtest_v", "expected_code"])
+    def test_target_beyond_the_taps_takes_the_end(self):
+        # above half tap 30 (0.952 V): VTEST 0.35 mV above it, nearest code 31
+        above = simulate("measure_search_target.sp", [(".csparam vref_target = 0.890", ".csparam vref_target = 0.960")])
+        self.assertFigures(above, {"half_tap_v": 0.952, "vtest_v": 0.95235, "expected_code": 31})
+        # below half tap 0 (0.832 V): VTEST 0.35 mV below it, nearest code 0
+        below = simulate("measure_search_target.sp", [(".csparam vref_target = 0.890", ".csparam vref_target = 0.800")])
+        self.assertFigures(below, {"half_tap_v": 0.832, "vtest_v": 0.83165, "expected_code": 0})
 
     def test_missing_half_tap_fails(self):
         run = simulate("measure_search_target.sp", [("V30 tap30h 0 0.952\n", "")])

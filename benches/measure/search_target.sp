@@ -4,9 +4,10 @@
 * k + 1. VTEST goes 0.35 mV from the half tap nearest vref_target toward
 * the target, so it stays near the chosen VREF, and the side (nearest code
 * k + 1 above, k below) changes with the corner and the mismatch sample.
-* Taps that are not finite or do not rise, or a target outside
-* them, leave no placement. The expected code outlives the operating
-* point's plot as the variable expected.
+* A target beyond the end half taps takes the end one, whose outer code
+* is then the nearest. Taps that are not finite or do not rise leave no
+* placement. The expected code outlives the operating point's plot as
+* the variable expected.
 let place_valid = 0
 let rising = 1
 let nearest = -1
@@ -32,9 +33,7 @@ while k < 31
   end
   let k = k + 1
 end
-let v_low = v(xdut.xladder.tap0h)
-let v_high = v(xdut.xladder.tap30h)
-let place_valid = rising and (nearest ge 0) and (v_low lt vref_target) and (vref_target lt v_high)
+let place_valid = rising and (nearest ge 0)
 
 if place_valid
   set half = "$&nearest"

@@ -83,7 +83,7 @@ Start-up from zero current with a 10 us VDD ramp and VDDL off, at tt (`startup` 
 
 ![Start-up](img/startup.png)
 
-One search at tt against VTEST = 0.890 V, with the trim logic under d_cosim (`search` bench, extracted):
+One search at tt with the trim logic under d_cosim: VTEST 0.35 mV from the half tap nearest 0.890 V, the offset calibration from 8.5 us, the search, DONE at 42.5 us and EN's kick after it (`search` bench, extracted):
 
 ![Search](img/search.png)
 
@@ -96,7 +96,7 @@ The drawn core and ladder:
 ![Core](img/vref_core.png)
 ![Ladder](img/vref_ladder.png)
 
-The curves were made by `make model-record` and `make datasheet-plots` on the sources of commit 835bd36 (their own `signoff sim` runs at the corners above, without mismatch samples), before the offset calibration and the redrawn ladder, and were not remade since. The search curve therefore shows the search without its calibration, and the histogram the codes of the earlier record; the tables above and `doc/model_record.md` give the present figures.
+The curves were made by `make model-record` on commit b459c32 and `make datasheet-plots` on commit acca0c1, whose circuits and logic are those of the clean-clone run that the README's Results name (their own `signoff sim` runs at the corners above, without mismatch samples).
 
 ## Trim
 
