@@ -100,7 +100,7 @@ The drawn blocks' own configurations, from the same run, end SIGNOFF PASS with t
 | | | | ladder_monotonic (%), at least 0 | 0.432 | 0.399 | 0.415 | |
 | | | | ladder_step_split (%), rhigh 1700, rsil 6.02, at most 0.6 | 0.535 | 0.485 | 0.581 | |
 
-The verdict of `signoff/vref.toml` in that run is SIGNOFF PASS, with all five planted faults caught. The stretch rows output_noise and trim_coverage_ff_split are missed and gate nothing; they stand in `signoff/pending`, the first with its three attempts (`doc/notes/output-noise.md`), the second with the analysis of the review's finding 17. The coverage at the sheet split is stated as a yield from the model instead (`make coverage-yield`, `doc/coverage_yield.md`). RECORDS_SENTENCE
+The verdict of `signoff/vref.toml` in that run is SIGNOFF PASS, with all five planted faults caught. The stretch rows output_noise and trim_coverage_ff_split are missed and gate nothing; they stand in `signoff/pending`, the first with its three attempts (`doc/notes/output-noise.md`), the second with the analysis of the review's finding 17. The coverage at the sheet split is stated as a yield from the model instead (`make coverage-yield`, `doc/coverage_yield.md`). The crossings of the specification's ranges (`make crossings`, `doc/crossings.md`, run outside CI on commit acca0c1) gave 72 runs, 5 with a miss or a failure, all listed in `signoff/pending`: the start-up bench stops with "timestep too small" 3.66 us into its ramp at ff, -40 C, 3.63 V; the search there placed no VTEST, because the target lay beyond the last half tap (the placement now takes the end half tap, and that search then returns one code below the nearest); and the search returns one code below the nearest at three hot crossings (ff with wcs passives, sf and fs at 2.97 V). The 1,000-part model record (`make model-record`, `doc/model_record.md`, commit b459c32) trims every part within 1.156% with no RANGE. `make coverage-yield` was not rerun: its figures predate the centred calibration and the RANGE at the offset trim's end codes.
 
 ## Set-up and use
 
@@ -113,7 +113,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPI
 | `make layout` | the GDS of the drawn blocks under `build/layout/` |
 | `make extracted` | signoff's C-only extraction of each drawn block, and the same netlist with its coupling capacitance lumped to ground, which `signoff/vref.toml` simulates |
 | `make layout-png` | the layout pictures in `doc/img/` |
-| `make crossings` | outside CI: each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.md` (about 13 minutes on 8 cores) |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.md` (about 14 minutes with six runs at a time) |
 | `make blocks` | the block benches of the first cut at tt |
 | `make flow` | the trim logic alone through the stock OpenROAD flow and OpenSTA (`benches/flow.py`), in `build/flow` |
 | `make model-params` | the model bench's fit at tt, copied to `tests/cases/model_params_tt.txt` for the logic bench |
