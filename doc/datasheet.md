@@ -65,7 +65,7 @@ Printed without a limit: the untrimmed error at code 16 is -0.17% at tt, +4.41% 
 
 The ladder's step with its wire resistance, from its own configuration on the extracted layout with resistance (`signoff/vref_ladder.toml`, same run): at most 0.446% (fast_hot), at most 0.581% with rhigh at 1700 and rsil at 6.02 Ohm a square, and at least 0.399%.
 
-Coverage at the sheet split, from the model (`make coverage-yield`, `doc/coverage_yield.md`): over 10,000 parts a MOS corner drawn from the kit's statistical sheet spread and the mismatch run, none raises RANGE at tt, 0.03% at slow_cold and 9.98% at fast_hot, where every lost part has rhigh low and rsil high. The trimmed accuracy of the other parts is at most 1.78%. The stretch row trim_coverage_ff_split, the ff corner with rhigh at 1020 and rsil at 7.98 Ohm a square, is missed at -1.60%.
+Coverage at the sheet split, from the model (`make coverage-yield`, `doc/coverage_yield.md`, made before the centred calibration and the RANGE at the offset trim's end codes, and not rerun since): over 10,000 parts a MOS corner drawn from the kit's statistical sheet spread and the mismatch run, none raises RANGE at tt, 0.03% at slow_cold and 9.98% at fast_hot, where every lost part has rhigh low and rsil high. The trimmed accuracy of the other parts is at most 1.78%. The stretch row trim_coverage_ff_split, the ff corner with rhigh at 1020 and rsil at 7.98 Ohm a square, is missed at -1.60%.
 
 The model bench also gives the trim step over the whole temperature and supply range at every corner, which the `codes` bench sees only at the corner's own temperature: at most 0.444% (project row model_trim_step, at most 0.6%).
 
