@@ -55,6 +55,8 @@ Copies of the new `search` deck (the benches of commit 12cf2fc: 2 us ramp, clock
 | slow_cold | 21 to 30 | none |
 | fast_hot | 21 to 30 | none |
 
+The whole search at tt over 20 samples of another seed (`signoff sim signoff/vref.toml search --corner tt --samples 20 --seed 7`, seeds 70001 to 70020, outside CI on commit 3134f3a) ran through in every sample with no "timestep too small", and every sample returned the code nearest its VTEST (search error 0.152 to 0.224%, residual -0.506 to -0.237 mV). The whole old search was not run over those 20 samples; its failure at the start is shown by the cut decks above.
+
 ## The trim bench at the skewed corners
 
 The temperature sweeps of the trim bench were run once more at 3.3 V and 27 C at all fifteen combinations of process and resistor corner, with a scratch configuration of those corners (`signoff sim CONFIG trim --corner ...`). The results depend on the solver and on the Newton options of the DC decks:
