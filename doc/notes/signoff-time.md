@@ -11,7 +11,7 @@ We ran the `search` deck of commit 14862cd at slow_cold by hand, once with the d
 | default | 301.5 s | 184.8 s | 91.4 s | 14.1 s | 55,327 | 18,863 |
 | KLU | 204.2 s | 169.5 s | 15.9 s | 5.2 s | 55,327 | 18,863 |
 
-The load, that is the evaluation of the PSP and r3_cmc models through OSDI, takes most of the time, and KLU removes 85% of the factor and solve time at the same iterations and points, so a third of the run. In the DC decks the factor and solve are a smaller share and KLU saves about 2 s a run (`doc/notes/dc-bench-time.md`). A run's time is otherwise set by its time points: in the search at tt the clock edges at which the logic's outputs change each cost 200 to 300 time points in the following 50 ns, as the level shifters, the latch and the tree switch, and the quiet rest of a cycle about 80 points a microsecond.
+The load, that is the evaluation of the PSP and r3_cmc models through OSDI, takes most of the time, and KLU removes 80% of the factor and solve time at the same iterations and points, 28% of the run. In the DC decks the factor and solve are a smaller share and KLU saves about 2 s a run (`doc/notes/dc-bench-time.md`). A run's time is otherwise set by its time points: in the search at tt the clock edges at which the logic's outputs change each cost 200 to 300 time points in the following 50 ns, as the level shifters, the latch and the tree switch, and the quiet rest of a cycle about 80 points a microsecond.
 
 ## What we changed
 
