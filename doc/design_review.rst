@@ -380,9 +380,10 @@ work that is not built yet.
        every transient, the whole-circuit benches started by a 2 us ramp
        and ended 4 us after DONE, ``search_range`` and ``brownout`` each
        split in two, and the offset trim's and the ladder's faults moved to
-       short benches (``doc/notes/signoff-time.md``). The clean-clone run
-       took 21 min 52 s and 157.1 CPU-minutes, the longest run 235 s; the
-       CPU budget of 150 is still missed (ci_time in ``signoff/pending``).
+       short benches (``doc/notes/signoff-time.md``). The last clean-clone
+       run took 21 min 59 s and 157.8 CPU-minutes, its longest run 244 s;
+       the CPU budget of 150 and the 240 s are still missed (ci_time in
+       ``signoff/pending``).
      - the README's CPU table from the clean-clone run of ``.ci/run``
    * - 36
      - The residual rows could not see the error that they bound: with

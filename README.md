@@ -23,7 +23,7 @@ An always-on, production-trimmed voltage reference for an SG13G2 automotive cont
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (which calls the README's test command, `make test`) on a clean clone of commit a13cf58 with HOME empty, on 2026-12-26 (`build/signoff/*/spec/values.csv` of that run), with nothing else running on the machine. It ended `256 passed, 0 failed` and SIGNOFF PASS for all three configurations, in 21 min 52 s of wall time and 157.1 CPU-minutes (user and system time of `/usr/bin/time -v` around `.ci/run`) on 8 cores, and no single run took more than 235 s. The wall time and the longest run are within the 25 minutes and 240 s that this README allows; the CPU time is not within its 150 CPU-minutes, so ci_time stays in `signoff/pending` (`doc/notes/signoff-time.md`). An earlier clean-clone run of commit e11edf7, without the `model_fit` bench, gave the same figures in 24 min 36 s and 162.5 CPU-minutes. The column "before" gives the same row in the clean-clone run of commit 556cd5d (49 min 28 s, 217 passed), at tt / slow_cold / fast_hot.
+Every figure below is from one run of `.ci/run` (which calls the README's test command, `make test`) on a clean clone of commit e583cfa with HOME empty, on 2026-12-26 (`build/signoff/*/spec/values.csv` of that run), with nothing else running on the machine. It ended `256 passed, 0 failed` and SIGNOFF PASS for all three configurations, in 21 min 59 s of wall time and 157.8 CPU-minutes (user and system time of `/usr/bin/time -v` around `.ci/run`) on 8 cores, and its longest single runs took 244 s. The wall time is within the 25 minutes that this README allows; the CPU time is not within its 150 CPU-minutes, nor the longest run within its 240 s, so ci_time stays in `signoff/pending` (`doc/notes/signoff-time.md`). Two earlier clean-clone runs gave the same figures: commit e11edf7 (without the `model_fit` bench) in 24 min 36 s and 162.5 CPU-minutes, and commit a13cf58 in 21 min 52 s and 157.1 CPU-minutes with no run over 235 s. The column "before" gives the same row in the clean-clone run of commit 556cd5d (49 min 28 s, 217 passed), at tt / slow_cold / fast_hot.
 
 The core and the ladder are simulated from their extracted layouts (signoff's C-only extraction, with the coupling capacitance lumped to ground by `make extracted`), and the start-up, the level shifters and the comparator from their schematics. signoff labels such a mixed run "on the schematic". The ladder's wire resistance is in the ladder's own configuration (`signoff/vref_ladder.toml`, below). Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 3.63 V, 125 C, bcs). Mismatch rows are 20 fixed-seed samples at tt.
 
@@ -191,41 +191,41 @@ The CPU column gives the wall time of each single-thread run in the clean-clone 
 
 | bench | what it runs | figures | CPU a run now (tt / slow_cold / fast_hot; a mismatch sample) | before |
 |---|---|---|---|---|
-| codes | DC sweep of the tap index over the 32 codes; also with rsil and rhigh apart, and over the 20 mismatch samples | step_max_pct, step_min_pct, cover_margin_pct | 8 / 31 / 7 s; 7 to 18 s a sample; 8 to 33 s at the sheet splits | 12 / 107 / 10 s; 19 s |
-| trim | command (`benches/trim.py`): nearest code at 27 C, 3.3 V, then -40 to 125 C in 15 C steps at 2.97, 3.3 and 3.63 V | deviation_pct, cover_margin_pct, untrimmed_*, code | 34 / 23 / 37 s; 27 to 45 s a sample; 23 to 34 s at the sheet crossings | 48 / 38 / 74 s; 59 s |
+| codes | DC sweep of the tap index over the 32 codes; also with rsil and rhigh apart, and over the 20 mismatch samples | step_max_pct, step_min_pct, cover_margin_pct | 7 / 33 / 6 s; 6 to 16 s a sample; 6 to 31 s at the sheet splits | 12 / 107 / 10 s; 19 s |
+| trim | command (`benches/trim.py`): nearest code at 27 C, 3.3 V, then -40 to 125 C in 15 C steps at 2.97, 3.3 and 3.63 V | deviation_pct, cover_margin_pct, untrimmed_*, code | 27 / 21 / 31 s; 27 to 48 s a sample; 21 to 32 s at the sheet crossings | 48 / 38 / 74 s; 59 s |
 | line | DC sweep of VDD 2.97 to 3.63 V at codes 0, 16, 31 | shift_pct | 9 / 8 / 9 s | 16 / 17 / 18 s |
-| search | whole circuit, trim logic under d_cosim (Verilator): operating point, VTEST 0.35 mV from the half tap nearest 0.890 V toward it, offset calibration and 5-bit search, 47 us | error_pct, code, expected_code, code_miss, kick_mv, residual_mv, local_step_mv, settle_done_us, offset_code | 197 / 209 / 205 s; 201 to 235 s a sample | 270 / 393 / 281 s; 271 s |
-| search_below | one calibrated search with VTEST 20% below the target, 48 us | range | 220 / 233 / 199 s | 497 / 707 / 511 s for both searches in one run |
-| search_above | one calibrated search with VTEST 20% above the target, 48 us | range | 223 / 221 / 198 s | (in search_range) |
-| brownout | field load of code 5, VDD dips to 2.0 V for 20 us with VDDL up, 40 us of recovery, 83 us | loaded_error_pct, settle_valid_us, error_pct, restarted, ready_fell | 92 / 89 / 84 s | 326 / 489 / 326 s for both dips in one run |
-| brownout_deep | as brownout, with VDD at 0.3 V for 20 us | error_pct, ready_fell, restarted | 141 / 143 / 121 s | (in brownout) |
-| startup | 10 us VDD ramp from 0 V, VDDL off, 300 us | settle_us, final_error_pct | 31 / 35 / 33 s | 34 / 41 / 38 s |
-| startup_forced | core clamped at zero current at steady VDD, released at 5 us | error_pct | 16 / 18 / 16 s | 31 / 34 / 34 s |
-| startup_slow | 10 ms VDD ramp, 11 ms | error_pct | 31 / 36 / 26 s | 117 / 140 / 132 s |
-| iq | transient after start-up, comparator clock stopped | supply_ua | 34 s (tt only) | 40 s (tt only) |
-| iq_reset | whole circuit: reset in the middle of a calibration, then a field load; supply current after each, 48.5 us | after_reset_ua, idle_ua, added_ua, en_high | 113 s (tt only) | new |
-| comparator_trim | DC sweep of the comparator's offset trim over its 128 codes with the threshold servo, comparator biased from the core | range_low_mv, range_high_mv, step_max_mv, step_min_mv | 17 / 14 / 13 s | new |
+| search | whole circuit, trim logic under d_cosim (Verilator): operating point, VTEST 0.35 mV from the half tap nearest 0.890 V toward it, offset calibration and 5-bit search, 47 us | error_pct, code, expected_code, code_miss, kick_mv, residual_mv, local_step_mv, settle_done_us, offset_code | 201 / 221 / 197 s; 210 to 244 s a sample | 270 / 393 / 281 s; 271 s |
+| search_below | one calibrated search with VTEST 20% below the target, 48 us | range | 198 / 209 / 207 s | 497 / 707 / 511 s for both searches in one run |
+| search_above | one calibrated search with VTEST 20% above the target, 48 us | range | 205 / 232 / 194 s | (in search_range) |
+| brownout | field load of code 5, VDD dips to 2.0 V for 20 us with VDDL up, 40 us of recovery, 83 us | loaded_error_pct, settle_valid_us, error_pct, restarted, ready_fell | 84 / 100 / 83 s | 326 / 489 / 326 s for both dips in one run |
+| brownout_deep | as brownout, with VDD at 0.3 V for 20 us | error_pct, ready_fell, restarted | 126 / 133 / 114 s | (in brownout) |
+| startup | 10 us VDD ramp from 0 V, VDDL off, 300 us | settle_us, final_error_pct | 31 / 43 / 34 s | 34 / 41 / 38 s |
+| startup_forced | core clamped at zero current at steady VDD, released at 5 us | error_pct | 16 / 19 / 18 s | 31 / 34 / 34 s |
+| startup_slow | 10 ms VDD ramp, 11 ms | error_pct | 30 / 36 / 25 s | 117 / 140 / 132 s |
+| iq | transient after start-up, comparator clock stopped | supply_ua | 30 s (tt only) | 40 s (tt only) |
+| iq_reset | whole circuit: reset in the middle of a calibration, then a field load; supply current after each, 48.5 us | after_reset_ua, idle_ua, added_ua, en_high | 104 s (tt only) | new |
+| comparator_trim | DC sweep of the comparator's offset trim over its 128 codes with the threshold servo, comparator biased from the core | range_low_mv, range_high_mv, step_max_mv, step_min_mv | 15 / 12 / 11 s | new |
 | loop | .ac of the core with the probe `Vloop` between NG and the M4 gate, in the bench's own top | gain_margin_db | 3 / 3 / 4 s | 4 / 3 / 1 s |
 | psrr | .ac of VDD at code 16 | psrr_1khz_db | 4 / 4 / 4 s | 5 / 4 / 5 s |
-| noise | .noise at code 16, 10 Hz to 100 kHz; and to 100 MHz weighted by the preamplifier's output pole (1.9 MHz), the noise that each decision of a search carries | output_uv, band_noise_mv | 6 / 6 / 8 s | 10 / 8 / 10 s |
+| noise | .noise at code 16, 10 Hz to 100 kHz; and to 100 MHz weighted by the preamplifier's output pole (1.9 MHz), the noise that each decision of a search carries | output_uv, band_noise_mv | 6 / 6 / 7 s | 10 / 8 / 10 s |
 | headroom | command (`benches/headroom.py`): operating points at 2.97 V at taps 0 and 62, comparator enabled, VTEST following VREF; VDS - VDSsat of every hv MOS of the core and of the preamplifier, its offset trim units included | headroom_mv, worst device named in the log | 9 / 10 / 7 s at 2.97 V | 9 / 11 / 7 s |
-| model | command (`benches/model.py`): block runs of the core with its start-up, the ladder, the comparator and two R1 units from -40 to 125 C at three supplies; the fit; the model in Icarus against the whole circuit at the trimmed code and codes 0, 16 and 31 | error_mv, step_max_pct, deviation_pct, the fitted parameters | 49 / 51 / 67 s | 56 / 55 / 55 s |
-| model_fit | command (`benches/model.py --fit-only`): the model bench's block runs and fit, and the model at every code over temperature and supply, without the whole-circuit comparison | step_max_pct, step_min_pct | 12 / 12 / 12 s; 13 / 24 / 24 s in the planted fault | new |
+| model | command (`benches/model.py`): block runs of the core with its start-up, the ladder, the comparator and two R1 units from -40 to 125 C at three supplies; the fit; the model in Icarus against the whole circuit at the trimmed code and codes 0, 16 and 31 | error_mv, step_max_pct, deviation_pct, the fitted parameters | 46 / 47 / 63 s | 56 / 55 / 55 s |
+| model_fit | command (`benches/model.py --fit-only`): the model bench's block runs and fit, and the model at every code over temperature and supply, without the whole-circuit comparison | step_max_pct, step_min_pct | 12 / 12 / 12 s; 12 / 23 / 25 s in the planted fault | new |
 | rules | command (`benches/rules.py`): the kit's rules LU.b and wide-metal spacing measured on both drawn GDS by `benches/rules_measure.py` | lu_b_violations, wide_space_violations | 1 s (tt only) | 2 s |
 | logic | command (`benches/logic.py`): the trim logic against the model in Icarus, 181 self-checking cases (every code, both sides of every half-step boundary, the ends and outside the span, field loads, TRIM before READY, READY drops at every bit, LOAD and reset during a search and a calibration, offsets at and beyond the trim's ends, the centred calibration) | failures, cases | 1 s (tt only) | under 1 s |
-| flow | command (`benches/flow.py`): the stock OpenROAD flow on sg13g2_stdcell with `flow/config.mk` and `flow/vref_trim.sdc` (1 MHz, CORNERS = slow fast, 5% derate early and late), then OpenSTA once at each corner with its Liberty alone, the routed netlist and its SPEF | violations, setup and hold slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C), derate_pct | 113 s (tt only) | 111 s on 2 cores |
+| flow | command (`benches/flow.py`): the stock OpenROAD flow on sg13g2_stdcell with `flow/config.mk` and `flow/vref_trim.sdc` (1 MHz, CORNERS = slow fast, 5% derate early and late), then OpenSTA once at each corner with its Liberty alone, the routed netlist and its SPEF | violations, setup and hold slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C), derate_pct | 109 s (tt only) | 111 s on 2 cores |
 | reset | command (`benches/reset.py`): the trim logic in Icarus, outputs after reset | unknown_outputs | 0 s (tt only) | under 1 s |
 
-In the clean-clone run the rows of `signoff/vref.toml` took 18 min 57 s of wall time, its five planted faults 50 s, and the drawn blocks' configurations about 1 min 30 s together; the run's processes used 157.1 CPU-minutes in all, against 253 for commit 14862cd. The search benches take two thirds of it: 23 runs of `search` and six of the range searches, each about 3.5 minutes with eight runs sharing the cores. The longest single runs were mismatch samples of `search` (235 s) and `search_below` at slow_cold (233 s).
+In the clean-clone run the rows of `signoff/vref.toml` took 18 min 59 s of wall time, its five planted faults 50 s, and the drawn blocks' configurations about 1 min 30 s together; the run's processes used 157.8 CPU-minutes in all, against 253 for commit 14862cd. The search benches take two thirds of it: 23 runs of `search` and six of the range searches, each about 3.5 minutes with eight runs sharing the cores. The longest single runs were mismatch samples of `search` (244 s).
 
 | planted fault | what the patch does | bench rerun | caught by | time in the clean-clone run |
 |---|---|---|---|---|
-| startup_never_off (`tests/faults/startup_never_off.patch`) | a start-up injector whose gate is tied high | `iq` at tt | quiescent_current | 35 s |
-| ladder_growth (`tests/faults/ladder_growth.patch`) | the segments' growth typed as 1.0441 a code instead of 1.00441 in the generator; rebuilds the ladder's netlist, layout and extraction | `model_fit` at every corner (13 to 24 s) | model_trim_step | 49 s |
-| offset_trim_reversed (`tests/faults/offset_trim_reversed.patch`) | every offset trim bit with its two switch gates swapped, so the balance rises with the code | `comparator_trim` at every corner | offset_trim_monotonic | 42 s |
+| startup_never_off (`tests/faults/startup_never_off.patch`) | a start-up injector whose gate is tied high | `iq` at tt | quiescent_current | 33 s |
+| ladder_growth (`tests/faults/ladder_growth.patch`) | the segments' growth typed as 1.0441 a code instead of 1.00441 in the generator; rebuilds the ladder's netlist, layout and extraction | `model_fit` at every corner (12 to 25 s) | model_trim_step | 49 s |
+| offset_trim_reversed (`tests/faults/offset_trim_reversed.patch`) | every offset trim bit with its two switch gates swapped, so the balance rises with the code | `comparator_trim` at every corner | offset_trim_monotonic | 43 s |
 | logic_trial_tap (`tests/faults/logic_trial_tap.patch`) | trial code c judged at tap 2c instead of 2c - 1 | `logic` | logic_bench | 1 s |
 | reset_done_unreset (`tests/faults/reset_done_unreset.patch`) | DONE left out of the reset | `reset` | logic_reset | under 1 s |
-| core_m7_row (`tests/faults/core_m7_row.patch`, in `signoff/vref_core.toml`) | the M7 drain condition written for the whole centre row of the M6 array | none, the core's LVS | LVS of the core | 6 s |
+| core_m7_row (`tests/faults/core_m7_row.patch`, in `signoff/vref_core.toml`) | the M7 drain condition written for the whole centre row of the M6 array | none, the core's LVS | LVS of the core | 8 s |
 
 The figures written in the decks' `.control` blocks come from one shared copy of each measurement in `benches/measure/`, which the decks include and `tests/test_deck_measure.py` runs on small decks with known answers (`tests/cases/measure_*.sp`).
 

@@ -25,17 +25,17 @@ The load, that is the evaluation of the PSP and r3_cmc models through OSDI, take
 
 ## Time after
 
-The clean-clone runs of `.ci/run`, with HOME empty and nothing else on the machine, at commit 556cd5d (from the README of that commit), at commit e11edf7 and at commit a13cf58, which adds the `model_fit` bench for the planted ladder fault (`/usr/bin/time -v` around `.ci/run`):
+The clean-clone runs of `.ci/run`, with HOME empty and nothing else on the machine, at commit 556cd5d (from the README of that commit), at commit e11edf7, at commit a13cf58, which adds the `model_fit` bench for the planted ladder fault, and at commit e583cfa, whose benches differ from a13cf58's only in the search's placement beyond the end half taps (`/usr/bin/time -v` around `.ci/run`):
 
-| | 556cd5d | e11edf7 | a13cf58 |
-|---|---|---|---|
-| wall time, 8 cores | 49 min 28 s | 24 min 36 s | 21 min 52 s |
-| CPU time, all processes | about 253 CPU-minutes (14862cd) | 162.5 CPU-minutes | 157.1 CPU-minutes |
-| rows of `signoff/vref.toml` | 35 min | 19 min 21 s | 18 min 57 s |
-| its planted faults | 12 min | 3 min 12 s | 50 s |
-| longest single run | 707 s (search_range, slow_cold) | 270 s (search_above, slow_cold) | 235 s (a search sample) |
+| | 556cd5d | e11edf7 | a13cf58 | e583cfa |
+|---|---|---|---|---|
+| wall time, 8 cores | 49 min 28 s | 24 min 36 s | 21 min 52 s | 21 min 59 s |
+| CPU time, all processes | about 253 CPU-minutes (14862cd) | 162.5 CPU-minutes | 157.1 CPU-minutes | 157.8 CPU-minutes |
+| rows of `signoff/vref.toml` | 35 min | 19 min 21 s | 18 min 57 s | 18 min 59 s |
+| its planted faults | 12 min | 3 min 12 s | 50 s | 50 s |
+| longest single run | 707 s (search_range, slow_cold) | 270 s (search_above, slow_cold) | 235 s (a search sample) | 244 s (a search sample) |
 
-The same benches took 270 s and 235 s as their longest runs in the two later runs: with eight runs sharing the memory bandwidth a run's time varies by about a tenth from run to run.
+The same runs took 235 s and 244 s at the most in the last two: with eight runs sharing the memory bandwidth a run's time varies by a few percent from run to run, so the 240 s are met in one run and missed in the other.
 
 Each bench's runs, added up, as wall times of single-thread runs with eight runs sharing eight cores (which stand for their CPU time; the runs' sum exceeds the processes' CPU time a little, because eight runs share the memory bandwidth):
 
