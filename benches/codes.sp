@@ -11,14 +11,7 @@ codes bench: VREF at each of the 32 codes
 .include benches/lib/nodeset.sp
 .include benches/lib/shunt.sp
 
-* SWEEP CONVERGENCE
-* At ss and -40 C Newton fails from the last code's solution at nearly every
-* code, and only dynamic gmin stepping finds the next point. The short
-* iteration limit and noopiter send such a point to gmin stepping at once
-* instead of after 500 wasted iterations. The tight reltol holds VREF within
-* 1 uV of the converged value after gmin stepping; with the default it was
-* left up to 0.56 mV off at slow_cold.
-.options reltol=1e-6 itl2=20 noopiter
+.include benches/lib/dc_newton.sp
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd_logic}

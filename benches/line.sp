@@ -6,11 +6,7 @@ line bench: VREF over 2.97 to 3.63 V at codes 0, 16 and 31
 .include benches/lib/nodeset.sp
 .include benches/lib/shunt.sp
 
-* SWEEP CONVERGENCE
-* Each sweep starts from scratch, where Newton alone fails and gmin stepping
-* finds the point, so noopiter skips the failing attempt. The tight reltol
-* keeps the span free of convergence noise.
-.options reltol=1e-6 itl2=20 noopiter
+.include benches/lib/dc_newton.sp
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd_logic}

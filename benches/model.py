@@ -28,9 +28,7 @@ SOURCES = ["model/vref_model.sv", "benches/model/model_tb.sv"]
 # through a 0 V source that reads the output branch current. The comparator
 # is enabled with its clock low, so its preamplifier balance gives the
 # offset at trim code 64, and at codes 32 and 96 the trim's least step.
-# Two lone R1 units give the resistor laws. Every sweep starts from
-# scratch, where Newton alone fails and gmin stepping finds the point, so
-# noopiter skips the failing attempt; the tight reltol costs nothing.
+# Two lone R1 units give the resistor laws.
 BLOCKS = """model bench: blocks
 .include {header}
 .include {netlist}
@@ -58,7 +56,8 @@ XRhigh rhigh_top floor 0 rhigh w=2u l=0.75u
 .nodeset v(pg)={{vdd-0.8}} v(ng)=1.1 v(ltop)=0.95 v(lbot)=0.5
 + v(xcore.pcb)={{vdd-0.9}} v(xcore.nc)={{vdd-1.1}}
 + v(xcomparator.q)=0 v(xcomparator.qb)={{vdd}}
-.options itl1=300 itl2=20 reltol=1e-6 noopiter
+.options itl1=300
+.include {root}/benches/lib/dc_newton.sp
 
 .control
 set num_threads=1
@@ -261,7 +260,7 @@ def print_steps(model):
 
 
 def simulate(name, title, body):
-    return simulate_figures("model", name, deck_header(f"model bench: {title}") + BODY.format(body=body))
+    return simulate_figures("model", name, deck_header(f"model bench: {title}") + BODY.format(body=body, root=ROOT))
 
 
 def main(argv=None):

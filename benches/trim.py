@@ -24,10 +24,7 @@ Xcode vddl 0 set0 set1 set2 set3 set4 set5 clr0 clr1 clr2 clr3 clr4 clr5
 Xcalhold vddl 0 calset calclr oset0 oset1 oset2 oset3 oset4 oset5 oset6
 + oclr0 oclr1 oclr2 oclr3 oclr4 oclr5 oclr6 bench_cal_hold
 
-* Each op and each sweep starts from scratch, where Newton alone fails and
-* gmin stepping finds the point, so noopiter skips the failing attempt. With
-* the default reltol VREF was up to 7 uV off its converged value.
-.options reltol=1e-6 itl2=20 noopiter
+.include {root}/benches/lib/dc_newton.sp
 
 .control
 set num_threads=1
@@ -75,7 +72,7 @@ def target_voltage():
 
 
 def simulate(name, title, body):
-    return simulate_figures("trim", name, deck_header(f"trim bench: {title}") + BODY.format(body=body))
+    return simulate_figures("trim", name, deck_header(f"trim bench: {title}") + BODY.format(body=body, root=ROOT))
 
 
 def sweep_body(code, prefix, corner_celsius=None):

@@ -27,7 +27,7 @@ The cure that works is to give up on Newton early. `.options itl2=20 noopiter` s
 
 ## The slow_cold codes figures were not converged
 
-With the default reltol of 1e-3 a point that leaves gmin stepping is accepted once Newton's last update is under about 0.9 mV. At slow_cold this left codes 2, 3 and 16 between 0.39 and 0.56 mV high, and codes 14, 20 and 25 between 12 and 35 uV high. A sweep with reltol 1e-6, and a separate `op` at each code, agree with each other within 0.5 uV and give the even steps that tt shows. The DC decks now set reltol to 1e-6, which costs no iterations. The figures of the codes bench at slow_cold therefore move by far more than 10 uV, towards the converged values:
+With the default reltol of 1e-3 a point that leaves gmin stepping is accepted once Newton's last update is under about 0.9 mV. At slow_cold this left codes 2, 3 and 16 between 0.39 and 0.56 mV high, and codes 14, 20 and 25 between 12 and 35 uV high. A sweep with reltol 1e-6, and a separate `op` at each code, agree with each other within 0.5 uV and give the even steps that tt shows. The DC decks now set reltol to 1e-6, which costs no iterations. The three options stand once, in `benches/lib/dc_newton.sp`, which the codes, line, trim and model decks include. The figures of the codes bench at slow_cold therefore move by far more than 10 uV, towards the converged values:
 
 | codes at slow_cold | before | after |
 |---|---|---|
