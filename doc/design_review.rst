@@ -431,3 +431,10 @@ work that is not built yet.
      - VREF's settling to 0.1% is printed from DONE and from VALID at every
        corner and given in the datasheet's timing table.
      - ``search`` (settle_done_us); ``brownout`` (settle_valid_us)
+   * - 40
+     - Four statements omitted their conditions: supply current before the
+       logic drives the shifters, VALID after a field load, the nearest
+       code, the untrimmed error.
+     - moderate
+     - Conditions stated in the README and datasheet.
+     - documents only, no bench

@@ -33,9 +33,9 @@ The core and the ladder are simulated from their extracted layouts (signoff's C-
 | line_regulation (%) | at most 1 | 0.0074 | 0.0092 | 0.0071 | same | met |
 | trim_step (%) | at most 0.6 | 0.440 | 0.416 | 0.431 | 0.440 / 0.418 / 0.431 | met |
 | trim_monotonic (%) | at least 0 | 0.438 | 0.410 | 0.429 | 0.438 / 0.406 / 0.429 | met |
-| trim_coverage (%) | at least 0 | 6.62 | 2.60 | 1.55 | same | met |
+| trim_coverage (%) (27 C, 3.3 V) | at least 0 | 6.62 | 2.60 | 1.55 | same | met |
 | trim_coverage_mismatch (%) | at least 0 | 5.75 to 7.00 | | | same | met |
-| untrimmed_error (%), printed only | none | -0.17 | 4.41 | -4.87 | same | |
+| untrimmed_error (%) (27 C, 3.3 V), printed only | none | -0.17 | 4.41 | -4.87 | same | |
 | untrimmed_deviation (%), printed only | none | 1.01 | 0.88 | 1.15 | same | |
 | function_typical (%) | at most 1.5 | 0.202 (code 16) | | | 0.190 | met |
 | search_accuracy (%) | at most 1.5 | 0.202 | 0.162 | 0.224 | 0.190 / 0.139 / 0.190 | met |
@@ -159,7 +159,7 @@ Units run north-south in both cells. Every N+ area outside a well has a substrat
 
 ### Trim logic
 
-`rtl/vref_trim.sv` keeps one code register and the comparator's offset trim code. Each search starts with a calibration: CAL puts both preamplifier inputs on tap 31, the first trial's half tap, and seven latch decisions set the offset trim MSB first (16 clock cycles), which the search then keeps (`doc/notes/comparator-offset-trim.md`). Once CAL falls the trim's fixed unit leaves the pair's SP side, which centres the calibration's residual by half a trim step (`doc/notes/offset-trim-centring.md`), and a calibration that ends at trim code 0 or 127 raises RANGE at DONE. A search runs MSB first with four clock cycles a bit (drive the trial, two settling cycles, one comparator clock) and judges trial code c at the half-step tap c - 1/2, so it returns the nearest code. TRIM, LOAD and CODE_IN pass through two-flop synchronisers, as READY does, so a search starts on the third rising clock edge after TRIM rises and a field code is taken on the third edge after LOAD rises, with CODE_IN steady while LOAD is high. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span from code 0 to code 31. A search starts only while READY is high; a request made earlier waits, and a READY drop during a search abandons it and starts again once READY returns. The register is written by a search or by CODE_IN while LOAD is high (a field load also clears DONE and RANGE), and is driven into the level shifters whenever READY is high, so a core restart that preset code 16 is overwritten within two cycles. Outside a search the comparator's enable and clock are cleared whenever READY is high, also after a reset that came during a search, while the tap is driven only once a code is held (`doc/notes/reset-and-calibration-ends.md`).
+`rtl/vref_trim.sv` keeps one code register and the comparator's offset trim code. Each search starts with a calibration: CAL puts both preamplifier inputs on tap 31, the first trial's half tap, and seven latch decisions set the offset trim MSB first (16 clock cycles), which the search then keeps (`doc/notes/comparator-offset-trim.md`). Once CAL falls the trim's fixed unit leaves the pair's SP side, which centres the calibration's residual by half a trim step (`doc/notes/offset-trim-centring.md`), and a calibration that ends at trim code 0 or 127 raises RANGE at DONE. A search runs MSB first with four clock cycles a bit (drive the trial, two settling cycles, one comparator clock) and judges trial code c at the half-step tap c - 1/2, so it returns the nearest code, or its neighbour when VTEST lies within the comparator's residual offset of a half-step tap. TRIM, LOAD and CODE_IN pass through two-flop synchronisers, as READY does, so a search starts on the third rising clock edge after TRIM rises and a field code is taken on the third edge after LOAD rises, with CODE_IN steady while LOAD is high. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span from code 0 to code 31. A search starts only while READY is high; a request made earlier waits, and a READY drop during a search abandons it and starts again once READY returns. The register is written by a search or by CODE_IN while LOAD is high (a field load also clears DONE and RANGE), and is driven into the level shifters whenever READY is high, so a core restart that preset code 16 is overwritten within two cycles. Outside a search the comparator's enable and clock are cleared whenever READY is high, also after a reset that came during a search, while the tap is driven only once a code is held (`doc/notes/reset-and-calibration-ends.md`).
 
 | port | dir | function |
 |---|---|---|
@@ -173,7 +173,7 @@ Units run north-south in both cells. Every N+ area outside a well has a substrat
 | cal_set, cal_clr, ofs_set[6:0], ofs_clr[6:0] | out | calibration switch and offset trim code through level shifters 9 to 16 |
 | offset[6:0] | out | calibrated offset trim code |
 | code[4:0], done, range | out | search result, completion and out-of-range flag |
-| valid | out | the level shifters hold the register's code |
+| valid | out | the level shifters hold the register's code, except in the cycle after a field load writes CODE |
 
 ### Tester procedure
 
@@ -202,7 +202,7 @@ The CPU column gives the wall time of each single-thread run in the clean-clone 
 | startup | 10 us VDD ramp from 0 V, VDDL off, 300 us | settle_us, final_error_pct | 31 / 43 / 34 s | 34 / 41 / 38 s |
 | startup_forced | core clamped at zero current at steady VDD, released at 5 us | error_pct | 16 / 19 / 18 s | 31 / 34 / 34 s |
 | startup_slow | 10 ms VDD ramp, 11 ms | error_pct | 30 / 36 / 25 s | 117 / 140 / 132 s |
-| iq | transient after start-up, comparator clock stopped | supply_ua | 30 s (tt only) | 40 s (tt only) |
+| iq | transient after start-up with a code driven, comparator clock stopped | supply_ua | 30 s (tt only) | 40 s (tt only) |
 | iq_reset | whole circuit: reset in the middle of a calibration, then a field load; supply current after each, 48.5 us | after_reset_ua, idle_ua, added_ua, en_high | 104 s (tt only) | new |
 | comparator_trim | DC sweep of the comparator's offset trim over its 128 codes with the threshold servo, comparator biased from the core | range_low_mv, range_high_mv, step_max_mv, step_min_mv | 15 / 12 / 11 s | new |
 | loop | .ac of the core with the probe `Vloop` between NG and the M4 gate, in the bench's own top | gain_margin_db | 3 / 3 / 4 s | 4 / 3 / 1 s |

@@ -24,7 +24,7 @@ The chosen VREF is **0.890 V**. Every trim and search in the benches aims at it.
 | code[4:0] | output | 1.2 V | code held in the register |
 | done | output | 1.2 V | search finished |
 | range | output | 1.2 V | VTEST lay outside the span of codes 0 to 31, or the offset calibration ended at trim code 0 or 127 |
-| valid | output | 1.2 V | the level shifters hold the register's code |
+| valid | output | 1.2 V | the level shifters hold the register's code, except in the cycle after a field load writes CODE |
 
 READY, CMP and the level-shifter drives (SET, CLR, clock and enable) run between the trim logic and the analog macro and are not pins of the IP.
 
@@ -44,12 +44,12 @@ Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt
 | search_accuracy (%) | at most 1.5 | 0.224 | fast_hot | extracted, whole circuit |
 | search_accuracy_mismatch (%) | at most 1.5 | 0.232 | tt, 20 samples | extracted, whole circuit |
 | search_residual (mV), beyond half the local step, 5 ns before the last decision | at most 0.7 | -0.307 | slow_cold | extracted, whole circuit |
-| search_nearest (codes from the code nearest VTEST) | at most 0 | 0 | every corner | extracted, whole circuit |
+| search_nearest (codes from the code nearest VTEST, with VTEST 0.35 mV from a half-step tap) | at most 0 | 0 | every corner | extracted, whole circuit |
 | search_nearest_mismatch | at most 0 | 0 | tt, 20 samples | extracted, whole circuit |
 | search_residual_mismatch (mV) | at most 0.7 | -0.231 | tt, 20 samples | extracted, whole circuit |
 | trim_step_mismatch (%) | at most 0.6 | 0.492 | tt, 20 samples | extracted |
 | startup_settling (us), from the start of a 10 us ramp | at most 100 | 10.93 | slow_cold | extracted |
-| quiescent_current (uA) | at most 30 | 14.74 | tt | extracted |
+| quiescent_current (uA), tt alone, with the logic driving a code | at most 30 | 14.74 | tt | extracted |
 | loop_gain_margin (dB) | at least 6 | 8.43 | slow_cold | extracted |
 | model_agreement (mV) | at most 3 | 0.155 | slow_cold | model against extracted |
 | logic_bench (failures) | at most 0 | 0 | | RTL against the model, Icarus |
@@ -61,7 +61,9 @@ Figures are the worst over the three sign-off corners of `signoff/vref.toml`: tt
 | psrr at 1 kHz (dB), stretch | at least 40 | 68.2 | slow_cold | extracted |
 | output_noise, 10 Hz to 100 kHz (uV rms), stretch | at most 50 | 73.9 (missed) | fast_hot | extracted, .noise |
 
-Printed without a limit: the untrimmed error at code 16 is -0.17% at tt, +4.41% at slow_cold and -4.87% at fast_hot, and the untrimmed deviation over temperature and supply is at most 1.15%. The offset trim covers at least 10.58 mV either side of code 64 with steps of 0.166 to 0.217 mV (`comparator_trim`, fast_hot and slow_cold), and a reset in the middle of a calibration leaves 0.0002 uA more supply current than a field load (`iq_reset`, tt). The noise that each decision of a search carries, VREF's noise weighted by the comparator preamplifier's output pole, is at most 0.143 mV rms (fast_hot, `noise` bench), beside the 0.7 mV of search_residual.
+quiescent_current holds once the trim logic drives the level shifters. Until then (rst_n low, or VDDL absent) the latch nodes of the undriven shifters float, so after power-up the supply current is higher and falls to that figure as they discharge, and at -40 C with VDDL absent it stays higher.
+
+Printed without a limit: the untrimmed error at code 16, at 27 C and 3.3 V on each corner's process, is -0.17% at tt, +4.41% at slow_cold and -4.87% at fast_hot, and the untrimmed deviation over temperature and supply is at most 1.15%. The offset trim covers at least 10.58 mV either side of code 64 with steps of 0.166 to 0.217 mV (`comparator_trim`, fast_hot and slow_cold), and a reset in the middle of a calibration leaves 0.0002 uA more supply current than a field load (`iq_reset`, tt). The noise that each decision of a search carries, VREF's noise weighted by the comparator preamplifier's output pole, is at most 0.143 mV rms (fast_hot, `noise` bench), beside the 0.7 mV of search_residual.
 
 The ladder's step with its wire resistance, from its own configuration on the extracted layout with resistance (`signoff/vref_ladder.toml`, same run): at most 0.446% (fast_hot), at most 0.581% with rhigh at 1700 and rsil at 6.02 Ohm a square, and at least 0.399%.
 
@@ -104,7 +106,7 @@ Each search starts with a calibration of the comparator's offset. CAL puts both 
 
 The successive approximation leaves the comparator's threshold anywhere from zero to one trim step towards the lower code. The trim's fixed unit therefore feeds the pair's SP side only while CAL is high and is dumped to VSS once CAL falls, which moves the threshold half a trim step towards the higher code and centres the residual (`doc/notes/offset-trim-centring.md`). A calibration that ends at trim code 0 or 127 means the offset lies at or beyond the trim's range, so RANGE is raised at DONE and the part is rejected like one whose VTEST lies outside the codes' span.
 
-The search then runs MSB first, four clock cycles a bit: the trial tap is driven, two cycles let VREF settle through the tree into the comparator's input, and one cycle clocks the comparator. Trial code c is judged at the half-step tap between codes c - 1 and c, so the search returns the code nearest VTEST. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span. TRIM, LOAD and CODE_IN pass two-flop synchronisers, as READY does. A search starts only while READY is high, and a READY drop during the calibration or the search abandons it and starts again with the calibration once the core is back, because POR presets the offset trim to code 64.
+The search then runs MSB first, four clock cycles a bit: the trial tap is driven, two cycles let VREF settle through the tree into the comparator's input, and one cycle clocks the comparator. Trial code c is judged at the half-step tap between codes c - 1 and c, so the search returns the code nearest VTEST, or its neighbour when VTEST lies within the comparator's residual offset of a half-step tap. A result of code 0 or code 31 gets one more compare at that code, and RANGE rises when VTEST lies outside the span. TRIM, LOAD and CODE_IN pass two-flop synchronisers, as READY does. A search starts only while READY is high, and a READY drop during the calibration or the search abandons it and starts again with the calibration once the core is back, because POR presets the offset trim to code 64.
 
 ### Tester procedure
 
@@ -112,7 +114,7 @@ The search then runs MSB first, four clock cycles a bit: the trial tap is driven
 2. Drive VTEST to the chosen VREF (0.890 V) through the probe. The probe must not drive VTEST before VDD is up, because the pad's ESD diode would then feed the rail.
 3. Raise TRIM and hold it for at least two clock cycles. The comparator is calibrated and the search follows. DONE rises 38 clock cycles after TRIM rises (42 when the result is code 0 or code 31), or after READY if TRIM came first. VTEST must stay steady from TRIM until DONE, although the calibration does not read it.
 4. Reject the part if RANGE is high: VTEST lay outside the span of the codes, or the comparator's offset lay beyond its trim's range. Otherwise read CODE and program it into the part's code storage.
-5. In the field, drive the stored code on CODE_IN and raise LOAD for at least three clock cycles, with CODE_IN steady while LOAD is high. The code is taken on the third rising edge after LOAD rises, DONE and RANGE are cleared, and VALID rises once the level shifters hold it.
+5. In the field, drive the stored code on CODE_IN and raise LOAD for at least three clock cycles, with CODE_IN steady while LOAD is high. The code is taken on the third rising edge after LOAD rises, and DONE and RANGE are cleared. VALID rises on the fifth edge after LOAD rises, once the level shifters hold the new code. Over a different held code, VALID still reads high in the cycle after the code is taken, while the level shifters still hold the old code, then falls for one cycle before it rises.
 
 | step | clock cycles at 1 MHz | time |
 |---|---|---|
